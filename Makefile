@@ -1,0 +1,28 @@
+# ------------------------------------------------------------------------------
+# Makefile    builds, benches and tests of the sustz front end
+# ------------------------------------------------------------------------------
+
+SIGNOFF ?= signoff
+CONFIG  := signoff/sustz.toml
+
+.PHONY: all channel signoff clean
+
+all: rtl gmid
+
+include mk/python.mk
+include mk/rtl.mk
+include mk/bias.mk
+include mk/review.mk
+
+# ---- Whole channel at typical --------------------------------------------------
+
+channel: rtl
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+
+# ---- Sign-off ------------------------------------------------------------------
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,66 @@
+injector alone, mirror ratio, settling and leakage
+* ------------------------------------------------------------------------------
+* injector_alone.sp    injector block bench, one corner per run
+* ------------------------------------------------------------------------------
+
+* ---- Corner --------------------------------------------------------------------
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+.temp 27
+
+.include ../../circuits/sustz_injector.sp
+
+* ---- Supply and tester ---------------------------------------------------------
+vdd     vdd     0       {vdd}
+iref    0       iref    dc 500n
+cpin    iref    0       30p
+
+* ---- Input node ----------------------------------------------------------------
+* The front end holds IN near 1.2 V. The current drawn out of IN is i(vmeas).
+vin     in_src  0       1.2
+vmeas   in_src  in      0
+
+* ---- Logic inputs, 1 kOhm and 1 ns edges -------------------------------------
+* TEST_EN falls at 50 us with INJ_EN and INJ_ON still high, as with a stopped clock.
+vte     te_src  0       pwl(0 0 2u 0 2.001u {vdd} 50u {vdd} 50.001u 0)
+ven     en_src  0       pwl(0 0 2.25u 0 2.251u {vdd})
+von     on_src  0       pwl(0 0 2.25u 0 2.251u {vdd} 42u {vdd} 42.001u 0 46u 0 46.001u {vdd})
+rte     te_src  te      1k
+ren     en_src  en      1k
+ron     on_src  on      1k
+
+xinj    vdd 0 in iref te en on sustz_injector
+
+.control
+set num_threads=1
+option reltol=1e-4
+* Trapezoidal integration rings on the current through vmeas and moved the
+* injected current by up to 20 %, depending on the step. Gear does not.
+option method=gear
+save i(vmeas) i(vdd) v(iref) v(xinj.gate_out)
+tran 2n 60u
+
+* ---- Injected current ----------------------------------------------------------
+meas tran inj_on_a   avg i(vmeas) from=38u to=41.9u
+meas tran inj_off_a  avg i(vmeas) from=44u to=45.9u
+meas tran iref_v     avg v(iref)  from=38u to=41.9u
+let mirror_ratio = inj_on_a / 500n
+* The error is masked after 41.9 us, because a windowed cross=last fails here.
+let inj_error = abs(i(vmeas) - inj_on_a) / inj_on_a * (time lt 41.9u)
+meas tran settle_end when inj_error=0.01 cross=last
+let settle_us = (settle_end - 2u) * 1e6
+
+* ---- Test off, 10 us after TEST_EN falls ------------------------------------
+meas tran leak_in_a   avg i(vmeas) from=56u to=60u
+meas tran supply_a    avg i(vdd)   from=56u to=60u
+let supply_idle_a = -supply_a
+
+echo "injector_on_current_a = $&inj_on_a"
+echo "injector_off_current_a = $&inj_off_a"
+echo "injector_mirror_ratio = $&mirror_ratio"
+echo "injector_settle_us = $&settle_us"
+echo "injector_iref_v = $&iref_v"
+echo "injector_leak_in_a = $&leak_in_a"
+echo "injector_supply_idle_a = $&supply_idle_a"
+.endc
+.end

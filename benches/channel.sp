@@ -1,0 +1,24 @@
+* ------------------------------------------------------------------------------
+* channel.sp    step transimpedance from 500 nA photocurrent pulses
+* ------------------------------------------------------------------------------
+
+.include fixture_dark.sp
+
+* ---- Photocurrent pulses -------------------------------------------------------
+* ctl marks the light edges for the step-gain measurement.
+
+.param iph_step = 500n
+
+iph    in     0      pulse(0 {iph_step} 2u 20n 20n 3.98u 8u)
+vctl   ctl    0      pulse(0 1 2u 20n 20n 3.98u 8u)
+
+.control
+save v(out) v(ctl)
+tran 10n 18u
+set wr_singlescale
+set wr_vecnames
+wrdata channel.txt v(out) v(ctl)
+rusage time
+.endc
+
+.end

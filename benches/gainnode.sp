@@ -1,0 +1,72 @@
+* ------------------------------------------------------------------------------
+* gainnode.sp    conductance at the gain node B, open loop
+* ------------------------------------------------------------------------------
+* The loop is closed for DC through a large inductor and driven through a large
+* capacitor, so at 10 Hz the core runs open loop at its own operating point.
+* Cc is open there, and B sees MG, its load and the gate of MS only.
+
+.include ../circuits/sustz_channel.sp
+
+* ---- Supply, photodiode and load -----------------------------------------------
+
+vdd    vdd    0      {vdd}
+cpd    in     0      1p
+cload  out    0      200f
+
+* ---- Tester pins, test mode off ------------------------------------------------
+
+iref   vdd    iref   0
+ciref  iref   0      30p
+vten   ten_s  0      0
+rten   ten_s  ten    1k
+vclk   clk_s  0      0
+rclk   clk_s  clk    1k
+vrst   rst_s  0      {vdd}
+rrst   rst_s  rst_n  1k
+cvalid valid  0      50f
+
+* ---- Core with the loop opened for AC ------------------------------------------
+
+xbias  vdd 0 ibias                                sustz_bias
+xcore  vdd 0 in fb out ibias                      sustz_core
+xinj   vdd 0 in iref ten inj_en inj_on            sustz_injector
+xseq   vdd 0 clk rst_n ten inj_en inj_on valid    sustz_sequencer
+cwire  ibias  0      10f
+
+lopen  fb     in     1e9
+cdrive drive  in     1
+vdrive drive  0      dc 0 ac 1
+
+* ---- Plain PMOS source load at the same current and drain voltage --------------
+* Five mirror units at the core's VBP carry the load current of ML. Its drain
+* is held at the DC level of B, through a low-pass that keeps the AC of B
+* away, to read its own conductance beside the bootstrapped one.
+
+bgate  gcopy  0      v = v(xcore.vbp)
+rgate  gcopy  pgate  1g
+cgate  pgate  0      1
+bdrain dcopy  0      v = v(xcore.b)
+ldrain dcopy  pdrain 1e9
+cdrain pdrain 0      1
+vplain pdrain pd     dc 0 ac 1
+xpl1   pd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpl2   pd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpl3   pd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpl4   pd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpl5   pd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.control
+ac lin 1 10 10
+let gm_g = @m.xcore.xmg.msky130_fd_pr__nfet_01v8[gm]
+let gds_g = @m.xcore.xmg.msky130_fd_pr__nfet_01v8[gds]
+let gds_sink = 5 * @m.xcore.xmk_1.msky130_fd_pr__nfet_01v8[gds]
+let b_v = @m.xcore.xmg.msky130_fd_pr__nfet_01v8[vds]
+let gb_ns = -real(gm_g * v(xcore.a) / v(xcore.b)) / 1n
+let gb_plain_ns = (real(gds_g) + abs(real(i(vplain)))) / 1n
+let sink_ratio = gds_sink / gds_g
+let dc_gain_db = db(v(xcore.b) / v(xcore.a))
+print gb_ns gb_plain_ns sink_ratio dc_gain_db b_v
+rusage time
+.endc
+
+.end

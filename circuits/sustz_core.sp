@@ -1,0 +1,86 @@
+* ------------------------------------------------------------------------------
+* sustz_core.sp    three-stage transimpedance amplifier core
+* ------------------------------------------------------------------------------
+* Units of w, l, pd and ps are um, ad and as um2 (the kit sets scale=1u).
+* FB is the IN end of Rf and Cf. The channel joins it to IN; the loop bench
+* opens that joint with its probe.
+
+.subckt sustz_core VDD VSS IN FB OUT IBIAS
+
+* ---- Bias branches -------------------------------------------------------------
+* One pfet unit (w=4 l=2) is the mirror cell for every PMOS source, at
+* 0.5 uA and gm/ID 15, so that M4 and MSS keep 0.1 V of Vsd,sat at 1.62 V.
+
+xmpb   IBIAS IBIAS VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ VBP diode, 0.5 uA from IBIAS
+xrbp   IBIAS VBP   VSS       sky130_fd_pr__res_high_po w=0.35 l=500                                   $ VBP filter, 0.5 MOhm
+xcbp   VBP   VDD             sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                      $ VBP filter, 0.8 pF, corner 0.4 MHz
+
+xmpn   VBND  VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ VBN leg, one unit
+xmnb   VBND  VBND  VSS  VSS  sky130_fd_pr__nfet_01v8 w=4  l=8    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ VBN diode, one sink unit
+xrbn   VBND  VBN   VSS       sky130_fd_pr__res_high_po w=0.35 l=4000                                  $ VBN filter, 4 MOhm
+xcbn   VBN   VSS             sky130_fd_pr__cap_mim_m3_1 w=45 l=45                                      $ VBN filter, 4.2 pF, corner 10 kHz
+
+* ---- Input follower F ----------------------------------------------------------
+
+xmf    VDD   IN    A    VSS  sky130_fd_pr__nfet_01v8 w=40 l=2    ad=11.6  as=11.6  pd=80.6  ps=80.6   $ gm/ID 24 at 1 uA, 80 um2 for flicker
+xr1    A     VSS   VSS       sky130_fd_pr__res_high_po w=0.35 l=550                                   $ 0.53 MOhm, 1 uA at V(A) of 0.53 V
+
+* ---- Gain stage G with self-bootstrapped load ----------------------------------
+* M3 holds Y one Vsg above B, so ML sees a fixed Vsd and mirrors MD at N = 1.
+* MD and ML run wider than M3, so G sits 20 mV above B and the sink keeps its
+* Vds. The sink is long so that its gds, which ML multiplies into B with a
+* negative sign, stays far below gds of MG.
+
+xmg    B     A     VSS  VSS  sky130_fd_pr__nfet_01v8 w=40 l=2    ad=11.6  as=11.6  pd=80.6  ps=80.6   $ gm/ID 22 at 2.5 uA, 80 um2 for flicker
+xml    B     G     Y    Y    sky130_fd_pr__pfet_01v8 w=40 l=1    ad=11.6  as=11.6  pd=80.6  ps=80.6   $ load, N = 1 against MD
+xmd    G     G     Y    Y    sky130_fd_pr__pfet_01v8 w=40 l=1    ad=11.6  as=11.6  pd=80.6  ps=80.6   $ load diode, gm/ID 19 at 2.5 uA
+xm3    VSS   B     Y    Y    sky130_fd_pr__pfet_01v8 w=10 l=1    ad=2.9   as=2.9   pd=20.6  ps=20.6   $ bootstrap follower, 1 uA
+xm4_1  Y     VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 12 units, 6 uA into Y
+xm4_2  Y     VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xm4_3  Y     VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xm4_4  Y     VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xm4_5  Y     VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xm4_6  Y     VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xm4_7  Y     VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xm4_8  Y     VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xm4_9  Y     VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xm4_10 Y     VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xm4_11 Y     VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xm4_12 Y     VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmk_1  G     VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4  l=8    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ sink, 5 units, 2.5 uA, gm/ID 10
+xmk_2  G     VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4  l=8    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmk_3  G     VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4  l=8    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmk_4  G     VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4  l=8    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmk_5  G     VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4  l=8    ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+* ---- Compensation --------------------------------------------------------------
+
+xrc    B     C     VSS       sky130_fd_pr__res_high_po w=0.35 l=220                                   $ Rc 0.22 MOhm
+xcc    C     VSS             sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                      $ Cc 0.8 pF, lead zero 0.9 MHz
+
+* ---- Level shift S -------------------------------------------------------------
+
+xms    VSS   B     OUT  OUT  sky130_fd_pr__pfet_01v8 w=60 l=0.3  ad=17.4  as=17.4  pd=120.6 ps=120.6  $ short L lowers Vsg, so B clears 0.25 V
+xmss_1 OUT   VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 6 units, 3 uA source
+xmss_2 OUT   VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmss_3 OUT   VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmss_4 OUT   VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmss_5 OUT   VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmss_6 OUT   VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+* ---- Feedback ------------------------------------------------------------------
+
+xrf    OUT   FB    VSS       sky130_fd_pr__res_high_po w=0.69 l=425                                   $ Rf 200 kOhm
+xcf    OUT   FB              sky130_fd_pr__cap_mim_m3_1 w=7  l=7                                       $ Cf 0.1 pF
+
+* ---- Estimated wire loads ------------------------------------------------------
+* Removed once the core is extracted.
+
+cw_in  FB    VSS  10f
+cw_out OUT   VSS  10f
+cw_a   A     VSS  5f
+cw_b   B     VSS  5f
+cw_g   G     VSS  3f
+cw_y   Y     VSS  5f
+
+.ends sustz_core

@@ -1,0 +1,21 @@
+// ------------------------------------------------------------------------------
+// sustz_sequencer_cosim.sv    d_cosim wrapper of the sequencer
+// ------------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+// d_cosim maps the first node of each bracket to the most significant bit.
+module sustz_sequencer_cosim (
+    input  wire [2:0] inputs,    // clk, rst_n, test_en
+    output wire [2:0] outputs    // inj_en, inj_on, valid
+);
+
+    sustz_sequencer sequencer (
+        .clk     (inputs[2]),
+        .rst_n   (inputs[1]),
+        .test_en (inputs[0]),
+        .inj_en  (outputs[2]),
+        .inj_on  (outputs[1]),
+        .valid   (outputs[0])
+    );
+
+endmodule
