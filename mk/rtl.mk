@@ -50,7 +50,7 @@ INJECTOR_CORNERS := tt:tt:1.8:27 ss:ss:1.62:0 ff:ff:1.98:70
 define testpath_deck
 	sed -e 's#\.\./\.\./circuits/sustz_sequencer\.sp#$(CURDIR)/$(TESTPATH_DIR)/sustz_sequencer.sp#' \
 	    -e 's#\.\./\.\./circuits/#$(CURDIR)/circuits/#' \
-	    -e 's#/opt/pdk/#$(PDK_ROOT)/#' \
+	    -e 's#\$$PDK_ROOT/#$(PDK_ROOT)/#' \
 	    -e "s#sky130\.lib\.spice tt\$$#sky130.lib.spice $(2)#" \
 	    -e "s#^\.param vdd=1\.8\$$#.param vdd=$(3)#" \
 	    -e "s#^\.temp 27\$$#.temp $(4)#" $(1)

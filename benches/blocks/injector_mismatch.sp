@@ -4,7 +4,7 @@ injector mirror ratio over mismatch samples
 * ------------------------------------------------------------------------------
 
 * ---- Corner --------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .param vdd=1.8
 .temp 27
 

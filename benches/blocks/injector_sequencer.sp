@@ -4,7 +4,7 @@ sequencer in d_cosim driving the injector, entry, toggling and exit
 * ------------------------------------------------------------------------------
 
 * ---- Corner --------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .temp 27
 
