@@ -28,10 +28,10 @@ cvalid valid  0      50f
 
 xdut   vdd 0 in out iref ten clk rst_n valid sustz_channel
 
-.tran 50n {tramp + 40u}
+.tran 50n {tramp + 60u}
 
 .control
-save v(vdd) v(tref) v(out) @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+save v(vdd) v(tref) v(out) v(xdut.xcore.t) v(xdut.xcore.vbn) @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 run
 
 let core = @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
@@ -39,16 +39,20 @@ let ramp = v(tref)[0]
 let stop = time[length(time) - 1]
 let average_from = stop - 2u
 meas tran final avg core from=$&average_from to=$&stop
+meas tran dark avg v(out) from=$&average_from to=$&stop
 let ibias_na = final / 1n
 
-* Settled from the last sample outside 1 % of the final current, counted
-* from the end of the ramp.
-let outside = abs(core / final - 1) gt 0.01
+* Settled from the last sample of OUT outside 1 mV of its dark level, counted
+* from the end of the ramp. The core's dark level follows VBN, so this is the
+* time after which the channel can be used.
+let outside = abs(v(out) - dark) gt 1m
 let settle_us = (vecmax(time * outside) - ramp) / 1u
 if settle_us lt 0
   let settle_us = 0
 end
-print ibias_na settle_us
+meas tran bypass_off when v(xdut.xcore.t)=0.9 rise=1
+let bypass_us = (bypass_off - ramp) / 1u
+print ibias_na settle_us bypass_us
 rusage time
 .endc
 

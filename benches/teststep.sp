@@ -6,32 +6,40 @@
 * 12.3 us        VALID, then INJ_ON steps are measured
 * 25 us          TEST_EN falls and CLK stops on the same edge, INJ_ON high
 * 27 us          OUT must be back at its dark level
+* With t_power above zero, VDD and RST_N ramp from 0 V over tramp first, the
+* tester current starts 1 us after the ramp, and every event above moves
+* later by t_power.
 
 .include ../circuits/sustz_channel.sp
 
 .param iph_step = 500n
 .param iref_test = 500n
 .param t_exit = 25u
+.param t_power = 0
+.param tramp = 2u
+.param v_start = {t_power > 0 ? 0 : vdd}
+.param i_start = {t_power > 0 ? 0 : iref_test}
+.csparam t_power = {t_power}
 
 * ---- Supply, photodiode and load -----------------------------------------------
 
-vdd    vdd    0      {vdd}
+vdd    vdd    0      pwl(0 {v_start} {tramp} {vdd})
 cpd    in     0      1p
 cload  out    0      200f
-iph    in     0      pulse(0 {iph_step} 1u 20n 20n 1.98u 100u)
-vctl   ctl    0      pulse(0 1 1u 20n 20n 1.98u 100u)
+iph    in     0      pulse(0 {iph_step} {t_power + 1u} 20n 20n 1.98u 100u)
+vctl   ctl    0      pulse(0 1 {t_power + 1u} 20n 20n 1.98u 100u)
 
 * ---- Tester --------------------------------------------------------------------
-* The 500 nA reference runs from power-up into 30 pF of pad and cable. The
-* clock stops after 200 cycles, on the edge where TEST_EN falls.
+* The 500 nA reference runs into 30 pF of pad and cable. The clock stops after
+* 200 cycles, on the edge where TEST_EN falls.
 
-iref   vdd    iref   {iref_test}
+iref   vdd    iref   pwl(0 {i_start} {tramp + 1u} {i_start} {tramp + 1.02u} {iref_test})
 ciref  iref   0      30p
-vten   ten_s  0      pwl(0 0 4u 0 4.002u {vdd} {t_exit} {vdd} {t_exit + 2n} 0)
+vten   ten_s  0      pwl(0 0 {t_power + 4u} 0 {t_power + 4.002u} {vdd} {t_power + t_exit} {vdd} {t_power + t_exit + 2n} 0)
 rten   ten_s  ten    1k
-vclk   clk_s  0      pulse(0 {vdd} 0 2n 2n 60.5n 125n 200)
+vclk   clk_s  0      pulse(0 {vdd} {t_power} 2n 2n 60.5n 125n 200)
 rclk   clk_s  clk    1k
-vrst   rst_s  0      {vdd}
+vrst   rst_s  0      pwl(0 {v_start} {tramp} {vdd})
 rrst   rst_s  rst_n  1k
 cvalid valid  0      50f
 
@@ -39,13 +47,17 @@ xdut   vdd 0 in out iref ten clk rst_n valid sustz_channel
 
 .control
 save v(out) v(ctl) v(valid) v(xdut.inj_on) v(xdut.inj_en)
-tran 10n 27u
+let t_stop = t_power + 27u
+tran 10n $&t_stop
 
-meas tran dark avg v(out) from=0.5u to=0.95u
-meas tran settled avg v(out) from=26.5u to=27u
+let dark_from = t_power + 0.5u
+let dark_to = t_power + 0.95u
+let settled_from = t_power + 26.5u
+meas tran dark avg v(out) from=$&dark_from to=$&dark_to
+meas tran settled avg v(out) from=$&settled_from to=$&t_stop
 meas tran t_valid when v(valid)=0.9 rise=1
 let exit_residual_mv = (settled - dark) / 1m
-let valid_us = t_valid / 1u
+let valid_us = (t_valid - t_power) / 1u
 print exit_residual_mv valid_us
 
 set wr_singlescale

@@ -15,10 +15,24 @@ xmpb   IBIAS IBIAS VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.1
 xrbp   IBIAS VBP   VSS       sky130_fd_pr__res_high_po w=0.35 l=500                                   $ VBP filter, 0.5 MOhm
 xcbp   VBP   VDD             sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                      $ VBP filter, 0.8 pF, corner 0.4 MHz
 
-xmpn   VBND  VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ VBN leg, one unit
-xmnb   VBND  VBND  VSS  VSS  sky130_fd_pr__nfet_01v8 w=4  l=8    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ VBN diode, one sink unit
+xmpn_1 VBND  VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ VBN leg, 2 units, 1 uA charges CBN at power-up
+xmpn_2 VBND  VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmnb_1 VBND  VBND  VSS  VSS  sky130_fd_pr__nfet_01v8 w=4  l=8    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ VBN diode, 2 sink units
+xmnb_2 VBND  VBND  VSS  VSS  sky130_fd_pr__nfet_01v8 w=4  l=8    ad=1.16  as=1.16  pd=8.58  ps=8.58
 xrbn   VBND  VBN   VSS       sky130_fd_pr__res_high_po w=0.35 l=4000                                  $ VBN filter, 4 MOhm
 xcbn   VBN   VSS             sky130_fd_pr__cap_mim_m3_1 w=45 l=45                                      $ VBN filter, 4.2 pF, corner 10 kHz
+
+* ---- Filter bypass at power-up -------------------------------------------------
+* The dark level follows VBN, and the 18 us filter time constant would hold OUT
+* off its level for over 100 us. XMBY shorts RBN until the timer node T, charged
+* from VBP once the bias runs, crosses the inverter threshold. T sits at VDD
+* afterwards, so the timer draws no current in operation.
+
+xmtc   T     VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.5 l=8  ad=0.145 as=0.145 pd=1.58  ps=1.58   $ timer charge, about 50 nA at tt
+xct    T     VSS             sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                      $ timer, 0.8 pF, about 14 us at tt
+xmtip  FAST  T     VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter, long L limits the crowbar
+xmtin  FAST  T     VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter
+xmby   VBND  FAST  VBN  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bypass, 1 fF of gate, 0.4 mV on VBN at turn-off
 
 * ---- Input follower F ----------------------------------------------------------
 

@@ -12,6 +12,18 @@ from sustz.stepgain import StepGainError, find_edges, measure, read_wrdata
 # long after VALID rises.
 VALID_GUARD = 100e-9
 
+SPICE_SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def spice_number(text):
+    """A number as a deck writes it, with an optional scale letter (81u)."""
+    text = text.strip().lower()
+    scale = SPICE_SCALES.get(text[-1:], None)
+    try:
+        return float(text[:-1]) * scale if scale else float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number") from None
+
 
 def valid_rise(time, valid):
     edges, directions = find_edges(time, valid)
@@ -21,15 +33,19 @@ def valid_rise(time, valid):
     return float(rising[0])
 
 
-def error_pct(columns, current, bench_stop, test_stop, out="v(out)", control="v(ctl)",
+def error_pct(columns, current, bench_stop, test_stop, delay=0.0, out="v(out)", control="v(ctl)",
               valid="v(valid)", injector="v(xdut.inj_on)"):
-    """Bench-source and test-mode transimpedance and their error in percent."""
+    """Bench-source and test-mode transimpedance and their error in percent.
+
+    Both windows start delay seconds into the record."""
     for name in (out, control, valid, injector):
         if name not in columns:
             raise StepGainError(f"no column '{name}' (have {', '.join(columns)})")
     time = columns["time"] if "time" in columns else next(iter(columns.values()))
 
-    bench = measure(time, columns[out], columns[control], current, time[0], bench_stop)
+    bench_stop += delay
+    test_stop += delay
+    bench = measure(time, columns[out], columns[control], current, time[0] + delay, bench_stop)
 
     start = valid_rise(time, columns[valid]) + VALID_GUARD
     if start >= test_stop:
@@ -46,11 +62,13 @@ def main(argv=None):
     parser.add_argument("--current", required=True, type=float, help="bench and tester step current in A")
     parser.add_argument("--bench-stop", required=True, type=float, help="end of the bench-source steps in s")
     parser.add_argument("--test-stop", required=True, type=float, help="end of the test-mode steps in s")
+    parser.add_argument("--delay", default=0.0, type=spice_number,
+                        help="time in s by which the whole sequence follows power-up (81u)")
     arguments = parser.parse_args(argv)
 
     try:
         bench, test, error = error_pct(read_wrdata(arguments.file), arguments.current,
-                                       arguments.bench_stop, arguments.test_stop)
+                                       arguments.bench_stop, arguments.test_stop, arguments.delay)
     except StepGainError as failure:
         print(f"teststep: {failure}", file=sys.stderr)
         return 1
