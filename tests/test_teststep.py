@@ -76,3 +76,39 @@ def test_missing_column_fails():
     del columns["v(xdut.inj_on)"]
     with pytest.raises(StepGainError, match="no column"):
         teststep.error_pct(columns, CURRENT, 4e-6, 24e-6)
+
+
+def delayed(columns, delay):
+    """The same record after a power-up of delay seconds at the dark level."""
+    step = columns["time"][1] - columns["time"][0]
+    lead = np.arange(0, delay, step)
+    shifted = {"time": np.concatenate([lead, columns["time"] + delay])}
+    for name, values in columns.items():
+        if name != "time":
+            shifted[name] = np.concatenate([np.full_like(lead, values[0]), values])
+    return shifted
+
+
+def test_delay_moves_both_windows():
+    columns = delayed(record(200e3, 190e3, valid_at=12.25e-6), 81e-6)
+    bench, test, error = teststep.error_pct(columns, CURRENT, 4e-6, 24e-6, delay=81e-6)
+    assert bench == pytest.approx(200e3, rel=1e-3)
+    assert test == pytest.approx(190e3, rel=1e-3)
+    assert error == pytest.approx(-5.0, abs=0.05)
+
+
+def test_delay_missing_from_a_delayed_record_fails():
+    columns = delayed(record(200e3, 200e3), 81e-6)
+    with pytest.raises(StepGainError):
+        teststep.error_pct(columns, CURRENT, 4e-6, 24e-6)
+
+
+@pytest.mark.parametrize("text, seconds", [("81u", 81e-6), ("0", 0.0), ("2.5e-5", 25e-6), ("300n", 300e-9)])
+def test_spice_number(text, seconds):
+    assert teststep.spice_number(text) == pytest.approx(seconds)
+
+
+@pytest.mark.parametrize("text", ["", "8x1u", "u"])
+def test_spice_number_garbled_fails(text):
+    with pytest.raises(Exception):
+        teststep.spice_number(text)
