@@ -74,13 +74,17 @@ xrf    OUT   FB    VSS       sky130_fd_pr__res_high_po w=0.69 l=425             
 xcf    OUT   FB              sky130_fd_pr__cap_mim_m3_1 w=7  l=7                                       $ Cf 0.1 pF
 
 * ---- Estimated wire loads ------------------------------------------------------
-* Removed once the core is extracted.
+* Removed once the core is extracted. Y carries the shared n-well of ML, MD
+* and M3.
 
-cw_in  FB    VSS  10f
-cw_out OUT   VSS  10f
-cw_a   A     VSS  5f
-cw_b   B     VSS  5f
-cw_g   G     VSS  3f
-cw_y   Y     VSS  5f
+cw_in    FB     VSS  10f
+cw_out   OUT    VSS  25f
+cw_a     A      VSS  10f
+cw_b     B      VSS  15f
+cw_g     G      VSS  15f
+cw_y     Y      VSS  40f
+cw_vbp   VBP    VSS  15f
+cw_vbn   VBN    VSS  15f
+cw_ibias IBIAS  VSS  10f
 
 .ends sustz_core
