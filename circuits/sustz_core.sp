@@ -27,14 +27,16 @@ xr1    A     VSS   VSS       sky130_fd_pr__res_high_po w=0.35 l=550             
 
 * ---- Gain stage G with self-bootstrapped load ----------------------------------
 * M3 holds Y one Vsg above B, so ML sees a fixed Vsd and mirrors MD at N = 1.
-* MD and ML run wider than M3, so G sits 20 mV above B and the sink keeps its
-* Vds. The sink is long so that its gds, which ML multiplies into B with a
-* negative sign, stays far below gds of MG.
+* MS, M3, MD and ML share L = 0.25 um, so their Vsg track across the crossings.
+* M3 runs at the current density of MS, so Y stays at OUT and M4 keeps the
+* headroom of the output source. MD and ML run at 1.7 times that density, so
+* G sits about 40 mV below B. The sink is long so that its gds, which ML
+* multiplies into B with a negative sign, stays far below gds of MG.
 
 xmg    B     A     VSS  VSS  sky130_fd_pr__nfet_01v8 w=40 l=2    ad=11.6  as=11.6  pd=80.6  ps=80.6   $ gm/ID 22 at 2.5 uA, 80 um2 for flicker
-xml    B     G     Y    Y    sky130_fd_pr__pfet_01v8 w=40 l=1    ad=11.6  as=11.6  pd=80.6  ps=80.6   $ load, N = 1 against MD
-xmd    G     G     Y    Y    sky130_fd_pr__pfet_01v8 w=40 l=1    ad=11.6  as=11.6  pd=80.6  ps=80.6   $ load diode, gm/ID 19 at 2.5 uA
-xm3    VSS   B     Y    Y    sky130_fd_pr__pfet_01v8 w=10 l=1    ad=2.9   as=2.9   pd=20.6  ps=20.6   $ bootstrap follower, 1 uA
+xml    B     G     Y    Y    sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4  as=17.4  pd=120.6 ps=120.6  $ load, N = 1 against MD
+xmd    G     G     Y    Y    sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4  as=17.4  pd=120.6 ps=120.6  $ load diode, gm/ID 16 at 2.5 uA, 53 fF at G
+xm3    VSS   B     Y    Y    sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6  as=11.6  pd=80.6  ps=80.6   $ bootstrap follower, 1 uA at the density of MS
 xm4_1  Y     VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 12 units, 6 uA into Y
 xm4_2  Y     VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 xm4_3  Y     VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
@@ -47,7 +49,7 @@ xm4_9  Y     VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.1
 xm4_10 Y     VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 xm4_11 Y     VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 xm4_12 Y     VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmk_1  G     VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4  l=8    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ sink, 5 units, 2.5 uA, gm/ID 10
+xmk_1  G     VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4  l=8    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ sink, 5 units, 2.5 uA, gm/ID 17
 xmk_2  G     VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4  l=8    ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmk_3  G     VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4  l=8    ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmk_4  G     VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4  l=8    ad=1.16  as=1.16  pd=8.58  ps=8.58
@@ -55,12 +57,12 @@ xmk_5  G     VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4  l=8    ad=1.16  as=1.1
 
 * ---- Compensation --------------------------------------------------------------
 
-xrc    B     C     VSS       sky130_fd_pr__res_high_po w=0.35 l=220                                   $ Rc 0.22 MOhm
-xcc    C     VSS             sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                      $ Cc 0.8 pF, lead zero 0.9 MHz
+xrc    B     C     VSS       sky130_fd_pr__res_high_po w=0.35 l=180                                   $ Rc 0.18 MOhm, four 45 um segments
+xcc    C     VSS             sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                      $ Cc 0.8 pF, lead zero 1.1 MHz
 
 * ---- Level shift S -------------------------------------------------------------
 
-xms    VSS   B     OUT  OUT  sky130_fd_pr__pfet_01v8 w=60 l=0.3  ad=17.4  as=17.4  pd=120.6 ps=120.6  $ short L lowers Vsg, so B clears 0.25 V
+xms    VSS   B     OUT  OUT  sky130_fd_pr__pfet_01v8 w=120 l=0.25 ad=34.8 as=34.8  pd=240.6 ps=240.6  $ gm/ID 17 at 3 uA, B clears 0.25 V at sf 0 C
 xmss_1 OUT   VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 6 units, 3 uA source
 xmss_2 OUT   VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmss_3 OUT   VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
@@ -71,7 +73,7 @@ xmss_6 OUT   VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.1
 * ---- Feedback ------------------------------------------------------------------
 
 xrf    OUT   FB    VSS       sky130_fd_pr__res_high_po w=0.69 l=425                                   $ Rf 200 kOhm
-xcf    OUT   FB              sky130_fd_pr__cap_mim_m3_1 w=7  l=7                                       $ Cf 0.1 pF
+xcf    OUT   FB              sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5                                    $ Cf 0.15 pF
 
 * ---- Estimated wire loads ------------------------------------------------------
 * Removed once the core is extracted. Y carries the shared n-well of ML, MD
