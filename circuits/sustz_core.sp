@@ -27,16 +27,18 @@ xr1    A     VSS   VSS       sky130_fd_pr__res_high_po w=0.35 l=550             
 
 * ---- Gain stage G with self-bootstrapped load ----------------------------------
 * M3 holds Y one Vsg above B, so ML sees a fixed Vsd and mirrors MD at N = 1.
-* MS, M3, MD and ML share L = 0.25 um, so their Vsg track across the crossings.
+* MS, M3, MD and ML share L = 0.2 um, so their Vsg track across the crossings.
 * M3 runs at the current density of MS, so Y stays at OUT and M4 keeps the
 * headroom of the output source. MD and ML run at 1.7 times that density, so
-* G sits about 40 mV below B. The sink is long so that its gds, which ML
-* multiplies into B with a negative sign, stays far below gds of MG.
+* G sits about 40 mV below B. Lengths near 0.25 um are avoided, because the
+* kit's ss and ff parameters give a negative Eta0 there. The sink is long so
+* that its gds, which ML multiplies into B with a negative sign, stays far
+* below gds of MG.
 
 xmg    B     A     VSS  VSS  sky130_fd_pr__nfet_01v8 w=40 l=2    ad=11.6  as=11.6  pd=80.6  ps=80.6   $ gm/ID 22 at 2.5 uA, 80 um2 for flicker
-xml    B     G     Y    Y    sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4  as=17.4  pd=120.6 ps=120.6  $ load, N = 1 against MD
-xmd    G     G     Y    Y    sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4  as=17.4  pd=120.6 ps=120.6  $ load diode, gm/ID 16 at 2.5 uA, 53 fF at G
-xm3    VSS   B     Y    Y    sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6  as=11.6  pd=80.6  ps=80.6   $ bootstrap follower, 1 uA at the density of MS
+xml    B     G     Y    Y    sky130_fd_pr__pfet_01v8 w=30 l=0.2  ad=8.7   as=8.7   pd=60.6  ps=60.6   $ load, N = 1 against MD
+xmd    G     G     Y    Y    sky130_fd_pr__pfet_01v8 w=30 l=0.2  ad=8.7   as=8.7   pd=60.6  ps=60.6   $ load diode, gm/ID 15 at 2.5 uA, 24 fF at G
+xm3    VSS   B     Y    Y    sky130_fd_pr__pfet_01v8 w=20 l=0.2  ad=5.8   as=5.8   pd=40.6  ps=40.6   $ bootstrap follower, 1 uA at the density of MS
 xm4_1  Y     VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 12 units, 6 uA into Y
 xm4_2  Y     VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 xm4_3  Y     VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
@@ -57,12 +59,12 @@ xmk_5  G     VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4  l=8    ad=1.16  as=1.1
 
 * ---- Compensation --------------------------------------------------------------
 
-xrc    B     C     VSS       sky130_fd_pr__res_high_po w=0.35 l=180                                   $ Rc 0.18 MOhm, four 45 um segments
-xcc    C     VSS             sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                      $ Cc 0.8 pF, lead zero 1.1 MHz
+xrc    B     C     VSS       sky130_fd_pr__res_high_po w=0.35 l=200                                   $ Rc 0.2 MOhm, four 50 um segments
+xcc    C     VSS             sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                      $ Cc 0.8 pF, lead zero 1.0 MHz
 
 * ---- Level shift S -------------------------------------------------------------
 
-xms    VSS   B     OUT  OUT  sky130_fd_pr__pfet_01v8 w=120 l=0.25 ad=34.8 as=34.8  pd=240.6 ps=240.6  $ gm/ID 17 at 3 uA, B clears 0.25 V at sf 0 C
+xms    VSS   B     OUT  OUT  sky130_fd_pr__pfet_01v8 w=60 l=0.2  ad=17.4  as=17.4  pd=120.6 ps=120.6  $ gm/ID 15 at 3 uA, B clears 0.25 V at sf 0 C
 xmss_1 OUT   VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 6 units, 3 uA source
 xmss_2 OUT   VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmss_3 OUT   VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
@@ -73,7 +75,7 @@ xmss_6 OUT   VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.1
 * ---- Feedback ------------------------------------------------------------------
 
 xrf    OUT   FB    VSS       sky130_fd_pr__res_high_po w=0.69 l=425                                   $ Rf 200 kOhm
-xcf    OUT   FB              sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5                                    $ Cf 0.15 pF
+xcf    OUT   FB              sky130_fd_pr__cap_mim_m3_1 w=8  l=8                                       $ Cf 0.13 pF
 
 * ---- Estimated wire loads ------------------------------------------------------
 * Removed once the core is extracted. Y carries the shared n-well of ML, MD
