@@ -13,6 +13,7 @@ include mk/python.mk
 include mk/rtl.mk
 include mk/bias.mk
 include mk/review.mk
+include mk/layout.mk
 
 # ---- Whole channel at typical --------------------------------------------------
 

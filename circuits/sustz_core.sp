@@ -73,14 +73,4 @@ xmss_6 OUT   VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.1
 xrf    OUT   FB    VSS       sky130_fd_pr__res_high_po w=0.69 l=425                                   $ Rf 200 kOhm
 xcf    OUT   FB              sky130_fd_pr__cap_mim_m3_1 w=7  l=7                                       $ Cf 0.1 pF
 
-* ---- Estimated wire loads ------------------------------------------------------
-* Removed once the core is extracted.
-
-cw_in  FB    VSS  10f
-cw_out OUT   VSS  10f
-cw_a   A     VSS  5f
-cw_b   B     VSS  5f
-cw_g   G     VSS  3f
-cw_y   Y     VSS  5f
-
 .ends sustz_core

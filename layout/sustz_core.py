@@ -1,0 +1,505 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# sustz_core.py    hand-placed layout of the transimpedance core
+# ------------------------------------------------------------------------------
+# Units are um. Every coordinate is snapped to the 5 nm grid.
+
+import math
+import sys
+
+import gdstk
+
+# ---- Device table -------------------------------------------------------------
+# Sizes follow circuits/sustz_core.sp. A MOS entry is (w, l, units), where w is
+# the width of one unit; a unit is drawn as two fingers around its own drain.
+
+MOS = {
+    "xmf":  (40,   2,   1),
+    "xmg":  (40,   2,   1),
+    "xml":  (40,   1,   1),
+    "xmd":  (40,   1,   1),
+    "xm3":  (10,   1,   1),
+    "xm4":  (4,    2,   12),
+    "xmpb": (4,    2,   1),
+    "xmpn": (4,    2,   1),
+    "xmss": (4,    2,   6),
+    "xmnb": (4,    8,   1),
+    "xmk":  (4,    8,   5),
+    "xms":  (60,   0.3, 1),
+}
+
+# Finger width of each row. The fingers of one device add up to its w.
+FINGER = {
+    "input":  5,
+    "gain":   5,
+    "sink":   2,
+    "load":   5,
+    "shift":  6,
+    "source": 2,
+}
+
+# Resistors as (w, l). Each is cut into an even number of equal straight
+# segments near SEGMENT long, so both of its ends come out at the bottom.
+RES = {
+    "xrbn": (0.35, 4000),
+    "xrbp": (0.35, 500),
+    "xr1":  (0.35, 550),
+    "xrc":  (0.35, 220),
+    "xrf":  (0.69, 425),
+}
+SEGMENT = 50
+
+# MIM capacitors as (w, l), placed left to right over the resistors.
+CAP = {
+    "xcbn": (45, 45),
+    "xcbp": (20, 20),
+    "xcc":  (20, 20),
+    "xcf":  (7,  7),
+}
+
+# ---- Connections --------------------------------------------------------------
+# MOS: gate, drain, source (the source strip is shared along the row).
+# RES and CAP: the first and second terminal.
+
+GATE = {"xmf": "IN", "xmg": "A", "xml": "G", "xmd": "G", "xm3": "B",
+        "xm4": "VBP", "xmpb": "IBIAS", "xmpn": "VBP", "xmss": "VBP",
+        "xmnb": "VBND", "xmk": "VBN", "xms": "B"}
+DRAIN = {"xmf": "A", "xmg": "B", "xml": "B", "xmd": "G", "xm3": "VSS",
+         "xm4": "Y", "xmpb": "IBIAS", "xmpn": "VBND", "xmss": "OUT",
+         "xmnb": "VBND", "xmk": "G", "xms": "VSS"}
+ENDS = {"xrbn": ("VBND", "VBN"), "xrbp": ("IBIAS", "VBP"), "xr1": ("A", "VSS"),
+        "xrc": ("B", "C"), "xrf": ("OUT", "FB"),
+        "xcbn": ("VBN", "VSS"), "xcbp": ("VBP", "VDD"), "xcc": ("C", "VSS"),
+        "xcf": ("OUT", "FB")}
+
+# Rows from bottom to top: name, kind, shared strip net, body net, devices.
+# MF is drawn with VDD as its shared strip, so that A sits on the inner strips.
+ROWS = [
+    ("input",  "n", "VDD", "VSS", ["xmf"]),
+    ("gain",   "n", "VSS", "VSS", ["xmg"]),
+    ("sink",   "n", "VSS", "VSS", ["xmk", "xmnb"]),
+    ("load",   "p", "Y",   "Y",   ["xml", "xmd", "xm3"]),
+    ("shift",  "p", "OUT", "OUT", ["xms"]),
+    ("source", "p", "VDD", "VDD", ["xm4", "xmss", "xmpb", "xmpn"]),
+]
+
+# Vertical spines in the channel between the passives and the MOS rows, left
+# to right.
+SPINES = ["VSS", "OUT", "B", "A", "IBIAS", "VBP", "VBND", "VBN",
+          "G", "Y", "VDD"]
+
+PORTS = ["VDD", "VSS", "IN", "FB", "OUT", "IBIAS"]
+
+# ---- Layers -------------------------------------------------------------------
+
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+RBODY = (66, 13)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+RPM = (86, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+TEXT = {LI: 5, MET1: 5, MET2: 5, MET3: 5, MET4: 5}
+
+# ---- Rules and pitches --------------------------------------------------------
+
+STRIP = 0.29           # source and drain strip between gates
+CONTACT = 0.17         # licon and mcon
+TRACK = 0.3            # met2 track width
+PITCH = 0.8            # met2 track pitch
+SPINE = 0.4            # met3 spine width
+TAP_GAP = 0.4          # diff to tap
+WELL_MARGIN = 0.2      # n-well around pdiff and n-tap
+IMPLANT = 0.125        # select implant around diff and tap
+RES_GAP = 0.5          # poly between resistor segments
+HEAD = 2.1             # resistor poly past its body
+SLOT = 2.0             # licon slot in each head
+PLATE = 0.2            # met3 around capm
+ROW_GAP = 1.6          # between the tracks of adjacent rows
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+# ---- Drawing helpers ----------------------------------------------------------
+
+cell = gdstk.Cell("sustz_core")
+
+
+def box(layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def square(layer, x, y, size):
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def label(layer, text, x, y):
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=TEXT[layer]))
+
+
+def column(y0, y1, pitch):
+    """Centres of contacts of one pitch that fit in [y0, y1]."""
+    count = max(1, int((y1 - y0 - CONTACT) / pitch + 1e-9) + 1)
+    start = (y0 + y1) / 2 - (count - 1) * pitch / 2
+    return [start + i * pitch for i in range(count)]
+
+
+def via1(x, y):
+    square(VIA1, x, y, 0.15)
+
+
+def via2(x, y):
+    square(VIA2, x, y, 0.2)
+
+
+def via3(x, y):
+    square(VIA3, x, y, 0.2)
+
+
+def contacted_strip(x, y0, y1, net_stub_to=None):
+    """licon, li and mcon along a vertical strip of diff or tap at x."""
+    for y in column(y0 + 0.12, y1 - 0.12, 0.34):
+        square(LICON, x, y, CONTACT)
+    box(LI, x - 0.085, y0 + 0.04, x + 0.085, y1 - 0.04)
+    mcons = column(y0 + 0.12, y1 - 0.12, 0.36)
+    for y in mcons:
+        square(MCON, x, y, CONTACT)
+    return mcons
+
+
+# ---- Tracks and spines --------------------------------------------------------
+# A track is a horizontal met2 line of one net. Every track of a net with a
+# spine is stretched to that spine and dropped onto it with a via2.
+
+tracks = []
+
+
+def add_track(net, y, x0, x1):
+    tracks.append([net, snap(y), min(x0, x1), max(x0, x1)])
+
+
+def stub(x, y_from, y_track):
+    """met1 from a contact column down or up to a track, with its via1."""
+    if y_track < y_from:
+        box(MET1, x - 0.13, y_track - 0.16, x + 0.13, y_from)
+    else:
+        box(MET1, x - 0.13, y_from, x + 0.13, y_track + 0.16)
+    via1(x, y_track)
+
+
+# ---- MOS row ------------------------------------------------------------------
+
+def unit_order(counts):
+    """Common-centroid order of units: halves mirrored, odd units centred."""
+    half, middle = [], []
+    pools = {name: count // 2 for name, count in counts.items()}
+    for name, count in counts.items():
+        if count % 2:
+            middle.append(name)
+    while any(pools.values()):
+        for name in sorted(pools, key=lambda n: -pools[n]):
+            if pools[name]:
+                half.append(name)
+                pools[name] -= 1
+    return half + middle + half[::-1]
+
+
+def mos_row(name, kind, shared, body, devices, x0, y_base):
+    """Draws one row and returns its top. y_base is the bottom of its tracks."""
+    finger = FINGER[name]
+    lengths = {MOS[d][1] for d in devices}
+    if len(lengths) != 1:
+        sys.exit(f"row {name}: devices differ in l")
+    length = lengths.pop()
+    counts = {}
+    for device in devices:
+        width, _, units = MOS[device]
+        fingers = width * units / finger
+        if abs(fingers / 2 - round(fingers / 2)) > 1e-6:
+            sys.exit(f"row {name}: {device} is not an even number of {finger} um fingers")
+        counts[device] = int(round(fingers / 2))
+    order = unit_order(counts)
+
+    # strips and gates, a shorted dummy at each end
+    strips = [shared, shared]
+    gates = [None]
+    for device in order:
+        gates += [GATE[device], GATE[device]]
+        strips += [DRAIN[device], shared]
+    gates.append(None)
+    strips.append(shared)
+
+    below = [shared] + [n for n in dict.fromkeys(strips) if n != shared]
+    if body not in below:
+        below.append(body)
+    above = list(dict.fromkeys(g for g in gates if g))
+
+    y0 = y_base + (len(below) - 1) * PITCH + 0.8 + 0.13 + 0.15
+    y1 = y0 + finger
+    pitch = STRIP + length
+    xs = [x0 + i * pitch + STRIP / 2 for i in range(len(strips))]
+    x_end = xs[-1] + STRIP / 2
+    track_below = {net: y0 - 0.93 - i * PITCH for i, net in enumerate(below)}
+    y_licon = y1 + 0.235
+    track_above = {net: y_licon + 0.17 + 0.9 + i * PITCH for i, net in enumerate(above)}
+
+    box(DIFF, x0, y0, x_end, y1)
+    implant, other = (NSDM, PSDM) if kind == "n" else (PSDM, NSDM)
+    box(implant, x0 - IMPLANT, y0 - IMPLANT, x_end + IMPLANT, y1 + IMPLANT)
+
+    # source and drain strips
+    for x, net in zip(xs, strips):
+        mcons = contacted_strip(x, y0, y1)
+        stub(x, mcons[-1] + 0.145, track_below[net])
+
+    # gates
+    for i, net in enumerate(gates):
+        xg = xs[i] + STRIP / 2 + length / 2
+        head = max(length, 0.27)
+        box(POLY, xg - length / 2, y0 - 0.13, xg + length / 2, y1)
+        box(POLY, xg - head / 2, y1, xg + head / 2, y_licon + 0.25)
+        square(LICON, xg, y_licon + 0.085, CONTACT)
+        box(LI, xg - 0.085, y_licon - 0.08, xg + 0.085, y_licon + 0.28)
+        if net is None:
+            # dummy gate joined in li to the outer strip beside it
+            xo = xs[i] if i == 0 else xs[i + 1]
+            box(LI, min(xo, xg) - 0.085, y_licon - 0.08, max(xo, xg) + 0.085, y_licon + 0.25)
+            box(LI, xo - 0.085, y1 - 0.2, xo + 0.085, y_licon + 0.25)
+            continue
+        square(MCON, xg, y_licon + 0.085, CONTACT)
+        stub(xg, y_licon + 0.085 - 0.145, track_above[net])
+    box(NPC, x0, y_licon - 0.1, x_end, y_licon + 0.27)
+
+    # body tap around three sides, so that no diff is far from a tap
+    taps = [x0 - TAP_GAP - STRIP / 2, x_end + TAP_GAP + STRIP / 2]
+    y_tap = y0 - TAP_GAP - STRIP
+    box(TAP, taps[0] - STRIP / 2, y_tap, taps[1] + STRIP / 2, y_tap + STRIP)
+    box(other, taps[0] - STRIP / 2 - IMPLANT, y_tap - IMPLANT,
+        taps[1] + STRIP / 2 + IMPLANT, y_tap + STRIP + IMPLANT)
+    box(LI, taps[0], y_tap + 0.06, taps[1], y_tap + STRIP - 0.06)
+    for x in column(taps[0], taps[1], 1.0):
+        square(LICON, x, y_tap + STRIP / 2, CONTACT)
+    for x in taps:
+        box(TAP, x - STRIP / 2, y_tap, x + STRIP / 2, y1)
+        box(other, x - STRIP / 2 - IMPLANT, y_tap - IMPLANT, x + STRIP / 2 + IMPLANT, y1 + IMPLANT)
+        box(LI, x - 0.085, y_tap + 0.06, x + 0.085, y0 + 0.1)
+        mcons = contacted_strip(x, y0, y1)
+        stub(x, mcons[-1] + 0.145, track_below[body])
+    if kind == "p":
+        box(NWELL, taps[0] - STRIP / 2 - WELL_MARGIN, y_tap - WELL_MARGIN,
+            taps[1] + STRIP / 2 + WELL_MARGIN, y1 + WELL_MARGIN)
+
+    x_lo, x_hi = taps[0] - 0.3, taps[1] + 0.3
+    for net, y in track_below.items():
+        add_track(net, y, x_lo, x_hi)
+    for net, y in track_above.items():
+        add_track(net, y, x_lo, x_hi)
+    return max(track_above.values()) + TRACK / 2, x_hi
+
+
+# ---- Resistor bank ------------------------------------------------------------
+
+def resistor_bank(x0, y_body):
+    """Draws every resistor as a group of segments with a dummy at each end.
+
+    Returns the terminals as (net, x, y of the bottom contact top) and the
+    bank's right edge and top."""
+    terminals = []
+    x = x0
+    top = y_body
+    poly_lo, poly_hi = y_body - HEAD, y_body
+    for name, (width, length) in RES.items():
+        count = max(2, 2 * round(length / SEGMENT / 2))
+        segment = snap(length / count)
+        if abs(segment * count - length) > 0.002 * length:
+            sys.exit(f"{name}: {count} segments of {segment} miss l={length}")
+        pitch = width + RES_GAP
+        centres = [x + width / 2 + i * pitch for i in range(count + 2)]
+        y_top = y_body + segment
+        top = max(top, y_top + HEAD)
+        poly_hi = max(poly_hi, y_top + HEAD)
+        for i, xc in enumerate(centres):
+            box(POLY, xc - width / 2, y_body - HEAD, xc + width / 2, y_top + HEAD)
+            box(RBODY, xc - width / 2, y_body, xc + width / 2, y_top)
+            for y in (y_body - SLOT, y_top):
+                box(LICON, xc - 0.095, y, xc + 0.095, y + SLOT)
+                box(LI, xc - 0.175, y, xc + 0.175, y + SLOT)
+        # series joints, alternately at the top and the bottom
+        for i in range(1, count):
+            y = y_top + SLOT - 0.6 if i % 2 else y_body - SLOT
+            box(LI, centres[i] - 0.175, y, centres[i + 1] + 0.175, y + 0.6)
+        # terminals, then the dummies shorted in met1 and tied to VSS
+        ends = [(ENDS[name][0], centres[1]), (ENDS[name][1], centres[count])]
+        dummies = [("VSS", centres[0]), ("VSS", centres[-1])]
+        for net, xc in ends + dummies:
+            for y in column(y_body - SLOT + 0.1, y_body - 0.1, 0.36):
+                square(MCON, xc, y, CONTACT)
+            terminals.append((net, xc, y_body - SLOT))
+        for _, xc in dummies:
+            for y in column(y_top + 0.1, y_top + SLOT - 0.1, 0.36):
+                square(MCON, xc, y, CONTACT)
+            box(MET1, xc - 0.15, y_body - SLOT + 0.1, xc + 0.15, y_top + SLOT - 0.1)
+        x = centres[-1] + width / 2 + 1.0
+    x_end = x - 1.0
+    for layer, margin in ((RPM, 0.3), (PSDM, 0.3), (NPC, 0.3)):
+        box(layer, x0 - margin, poly_lo - margin, x_end + margin, poly_hi + margin)
+    return terminals, x_end, top
+
+
+# ---- MIM capacitors -----------------------------------------------------------
+
+def capacitors(x0, y0, y_band_top):
+    """Draws the MIMs in one row from (x0, y0) and their straps down to the
+    band of tracks. Returns (net, x, layer) for each strap."""
+    straps = []
+    x = x0
+    for name, (width, length) in CAP.items():
+        top_net, bottom_net = ENDS[name]
+        box(CAPM, x, y0, x + width, y0 + length)
+        box(MET4, x, y0, x + width, y0 + length)
+        box(MET3, x - PLATE, y0 - PLATE, x + width + PLATE, y0 + length + PLATE)
+        step = 2.0
+        for i in range(int((width - 1.0) / step) + 1):
+            for j in range(int((length - 1.0) / step) + 1):
+                via3(x + 0.6 + i * step, y0 + 0.6 + j * step)
+        # bottom plate strap in met3, top plate strap in met4
+        xb = x + 0.5
+        xt = x + width - 0.5
+        box(MET3, xb - 0.3, y_band_top, xb + 0.3, y0)
+        box(MET4, xt - 0.3, y_band_top, xt + 0.3, y0 + 1.0)
+        straps.append((bottom_net, xb, "met3"))
+        straps.append((top_net, xt, "met4"))
+        x += width + 2 * PLATE + 1.5
+    return straps, x
+
+
+# ---- Floor plan ---------------------------------------------------------------
+
+band_nets = ["VSS"] + [n for n in dict.fromkeys(sum((list(ENDS[k]) for k in ENDS), []))
+                       if n != "VSS"]
+band_y0 = 1.5
+band = {net: band_y0 + i * PITCH for i, net in enumerate(band_nets)}
+band_top = band_y0 + (len(band_nets) - 1) * PITCH + 1.0
+
+y_body = band_top + HEAD + 0.5
+terminals, bank_right, bank_top = resistor_bank(1.5, y_body)
+reach_left = {"VSS": 0.4}
+for net, xc, y_contact in terminals:
+    stub(xc, y_contact + SLOT - 0.02, band[net])
+    reach_left[net] = min(reach_left.get(net, xc), xc)
+
+straps, caps_right = capacitors(1.5 + PLATE, y_body + 1.0, band[band_nets[-1]] + 0.6)
+for net, xc, kind in straps:
+    y = band[net]
+    if kind == "met4":
+        box(MET4, xc - 0.3, y + 0.4, xc + 0.3, band_top + 0.4)
+        box(MET3, xc - 0.3, y - 0.3, xc + 0.3, y + 1.0)
+        via3(xc, y + 0.7)
+    else:
+        box(MET3, xc - 0.3, y - 0.3, xc + 0.3, band_top + 0.4)
+    via2(xc, y)
+    reach_left[net] = min(reach_left.get(net, xc), xc)
+
+left_right = max(bank_right, caps_right)
+for net, y in band.items():
+    add_track(net, y, reach_left[net] - 0.3, left_right)
+
+channel = left_right + 1.5
+spine_x = {net: channel + i * PITCH for i, net in enumerate(SPINES)}
+rows_x = channel + len(SPINES) * PITCH + 2.0
+
+y = band_top + 1.0
+right = rows_x
+for name, kind, shared, body, devices in ROWS:
+    y, x_hi = mos_row(name, kind, shared, body, devices, rows_x, y)
+    right = max(right, x_hi)
+    y += ROW_GAP
+column_top = y
+top = max(bank_top, column_top)
+
+# ---- Spines -------------------------------------------------------------------
+
+counts = {}
+for net, *_ in tracks:
+    counts[net] = counts.get(net, 0) + 1
+for net, count in counts.items():
+    if count > 1 and net not in spine_x:
+        sys.exit(f"net {net} has {count} tracks and no spine")
+    if count == 1 and net in spine_x:
+        del spine_x[net]
+
+reach = {}
+for net, y, x0, x1 in tracks:
+    if net in spine_x:
+        x = spine_x[net]
+        x0, x1 = min(x0, x - 0.3), max(x1, x + 0.3)
+        via2(x, y)
+        reach.setdefault(net, []).append(y)
+    box(MET2, x0, y - TRACK / 2, x1, y + TRACK / 2)
+for net, ys in reach.items():
+    x = spine_x[net]
+    box(MET3, x - SPINE / 2, min(ys) - 0.3, x + SPINE / 2, max(ys) + 0.3)
+
+# ---- Substrate guard ----------------------------------------------------------
+# A p-tap ring in li and met1 around the whole core, tied to the VSS band track.
+
+ring = (0.0, -0.5, right + 1.0, top + 1.0)
+x0, y0, x1, y1 = ring
+for a, b in (((x0, y0), (x1, y0 + 0.29)), ((x0, y1 - 0.29), (x1, y1)),
+             ((x0, y0), (x0 + 0.29, y1)), ((x1 - 0.29, y0), (x1, y1))):
+    box(TAP, a[0], a[1], b[0], b[1])
+    box(PSDM, a[0] - IMPLANT, a[1] - IMPLANT, b[0] + IMPLANT, b[1] + IMPLANT)
+    box(LI, a[0], a[1], b[0], b[1])
+    box(MET1, a[0], a[1], b[0], b[1])
+for x in [x0 + 0.5 + i * 2.0 for i in range(int((x1 - x0 - 1.0) / 2.0) + 1)]:
+    for yc in (y0 + 0.145, y1 - 0.145):
+        square(LICON, x, yc, CONTACT)
+        square(MCON, x, yc, CONTACT)
+for y in [y0 + 0.5 + i * 2.0 for i in range(int((y1 - y0 - 1.0) / 2.0) + 1)]:
+    for xc in (x0 + 0.145, x1 - 0.145):
+        square(LICON, xc, y, CONTACT)
+        square(MCON, xc, y, CONTACT)
+box(MET1, 0.5, y0, 0.8, band["VSS"] + 0.16)
+via1(0.65, band["VSS"])
+box(MET2, 0.4, band["VSS"] - TRACK / 2, 1.1, band["VSS"] + TRACK / 2)
+
+# ---- Ports --------------------------------------------------------------------
+
+for net in PORTS:
+    if net in reach:
+        label(MET3, net, spine_x[net], (min(reach[net]) + max(reach[net])) / 2)
+    else:
+        candidates = [t for t in tracks if t[0] == net]
+        if not candidates:
+            sys.exit(f"port {net} has no metal")
+        _, y, x0, x1 = candidates[0]
+        label(MET2, net, x0 + 0.2, y)
+
+# ---- Output -------------------------------------------------------------------
+
+library = gdstk.Library("sustz_core", unit=1e-6, precision=1e-9)
+library.add(cell)
+out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/sustz_core.gds"
+library.write_gds(out)
+x_min, y_min = cell.bounding_box()[0]
+x_max, y_max = cell.bounding_box()[1]
+print(f"{out}: {x_max - x_min:.1f} x {y_max - y_min:.1f} um")
