@@ -10,83 +10,69 @@ import sys
 import gdstk
 
 # ---- Device table -------------------------------------------------------------
-# Sizes follow circuits/sustz_core.sp. A MOS entry is (w, l, units), where w is
-# the width of one unit; a unit is drawn as two fingers around its own drain.
+# Sizes and connections follow circuits/sustz_core.sp. A MOS entry is w and l
+# of one unit, the unit count, the finger width and the drain, gate and source
+# nets. Each unit pair of fingers is drawn around its own centre strip, so the
+# fingers of a device (w * units / finger) must come out even.
 
 MOS = {
-    "xmf":  (40,   2,   1),
-    "xmg":  (40,   2,   1),
-    "xml":  (40,   1,   1),
-    "xmd":  (40,   1,   1),
-    "xm3":  (10,   1,   1),
-    "xm4":  (4,    2,   12),
-    "xmpb": (4,    2,   1),
-    "xmpn": (4,    2,   1),
-    "xmss": (4,    2,   6),
-    "xmnb": (4,    8,   1),
-    "xmk":  (4,    8,   5),
-    "xms":  (60,   0.3, 1),
+    #         w     l     units  finger  drain    gate     source
+    "xmf":  (40,   2,    1,     5,      "VDD",   "IN",    "A"),
+    "xmg":  (40,   2,    1,     5,      "B",     "A",     "VSS"),
+    "xml":  (40,   1,    1,     5,      "B",     "G",     "Y"),
+    "xmd":  (40,   1,    1,     5,      "G",     "G",     "Y"),
+    "xm3":  (10,   1,    1,     5,      "VSS",   "B",     "Y"),
+    "xm4":  (4,    2,    12,    2,      "Y",     "VBP",   "VDD"),
+    "xmpb": (4,    2,    1,     2,      "IBIAS", "IBIAS", "VDD"),
+    "xmpn": (4,    2,    1,     2,      "VBND",  "VBP",   "VDD"),
+    "xmss": (4,    2,    6,     2,      "OUT",   "VBP",   "VDD"),
+    "xmnb": (4,    8,    1,     2,      "VBND",  "VBND",  "VSS"),
+    "xmk":  (4,    8,    5,     2,      "G",     "VBN",   "VSS"),
+    "xms":  (60,   0.3,  1,     6,      "VSS",   "B",     "OUT"),
 }
 
-# Finger width of each row. The fingers of one device add up to its w.
-FINGER = {
-    "input":  5,
-    "gain":   5,
-    "sink":   2,
-    "load":   5,
-    "shift":  6,
-    "source": 2,
-}
-
-# Resistors as (w, l). Each is cut into an even number of equal straight
-# segments near SEGMENT long, so both of its ends come out at the bottom.
+# Resistors are cut into an even number of equal straight segments near
+# SEGMENT long, so both ends of each come out at the bottom of the bank.
 RES = {
-    "xrbn": (0.35, 4000),
-    "xrbp": (0.35, 500),
-    "xr1":  (0.35, 550),
-    "xrc":  (0.35, 220),
-    "xrf":  (0.69, 425),
+    #         w      l      ends
+    "xrbn": (0.35,  4000,  "VBND", "VBN"),
+    "xrbp": (0.35,  500,   "IBIAS", "VBP"),
+    "xr1":  (0.35,  550,   "A",    "VSS"),
+    "xrc":  (0.35,  220,   "B",    "C"),
+    "xrf":  (0.69,  425,   "OUT",  "FB"),
 }
 SEGMENT = 50
 
-# MIM capacitors as (w, l), placed left to right over the resistors.
+# MIM capacitors, left to right over the resistors. The top plate comes first.
 CAP = {
-    "xcbn": (45, 45),
-    "xcbp": (20, 20),
-    "xcc":  (20, 20),
-    "xcf":  (7,  7),
+    #         w    l    top    bottom
+    "xcbn": (45,  45,  "VBN", "VSS"),
+    "xcbp": (20,  20,  "VBP", "VDD"),
+    "xcc":  (20,  20,  "C",   "VSS"),
+    "xcf":  (7,   7,   "OUT", "FB"),
 }
 
-# ---- Connections --------------------------------------------------------------
-# MOS: gate, drain, source (the source strip is shared along the row).
-# RES and CAP: the first and second terminal.
+# ---- Placement ----------------------------------------------------------------
+# MOS rows from bottom to top: name, kind, body net and islands. An island is
+# one diffusion whose devices share a strip net, with a shorted dummy at each
+# end. The input row is closed by a guard ring.
 
-GATE = {"xmf": "IN", "xmg": "A", "xml": "G", "xmd": "G", "xm3": "B",
-        "xm4": "VBP", "xmpb": "IBIAS", "xmpn": "VBP", "xmss": "VBP",
-        "xmnb": "VBND", "xmk": "VBN", "xms": "B"}
-DRAIN = {"xmf": "A", "xmg": "B", "xml": "B", "xmd": "G", "xm3": "VSS",
-         "xm4": "Y", "xmpb": "IBIAS", "xmpn": "VBND", "xmss": "OUT",
-         "xmnb": "VBND", "xmk": "G", "xms": "VSS"}
-ENDS = {"xrbn": ("VBND", "VBN"), "xrbp": ("IBIAS", "VBP"), "xr1": ("A", "VSS"),
-        "xrc": ("B", "C"), "xrf": ("OUT", "FB"),
-        "xcbn": ("VBN", "VSS"), "xcbp": ("VBP", "VDD"), "xcc": ("C", "VSS"),
-        "xcf": ("OUT", "FB")}
-
-# Rows from bottom to top: name, kind, shared strip net, body net, devices.
-# MF is drawn with VDD as its shared strip, so that A sits on the inner strips.
 ROWS = [
-    ("input",  "n", "VDD", "VSS", ["xmf"]),
-    ("gain",   "n", "VSS", "VSS", ["xmg"]),
-    ("sink",   "n", "VSS", "VSS", ["xmk", "xmnb"]),
-    ("load",   "p", "Y",   "Y",   ["xml", "xmd", "xm3"]),
-    ("shift",  "p", "OUT", "OUT", ["xms"]),
-    ("source", "p", "VDD", "VDD", ["xm4", "xmss", "xmpb", "xmpn"]),
+    ("input",  "n", "VSS", [["xmf"]]),
+    ("gain",   "n", "VSS", [["xmg"]]),
+    ("sink",   "n", "VSS", [["xmk", "xmnb"]]),
+    ("load",   "p", "Y",   [["xml", "xmd", "xm3"]]),
+    ("shift",  "p", "OUT", [["xms"]]),
+    ("source", "p", "VDD", [["xm4", "xmss", "xmpb", "xmpn"]]),
 ]
+GUARDED = {"input"}
 
 # Vertical spines in the channel between the passives and the MOS rows, left
-# to right.
-SPINES = ["VSS", "OUT", "B", "A", "IBIAS", "VBP", "VBND", "VBN",
-          "G", "Y", "VDD"]
+# to right. Every net with more than one track needs one.
+SPINES = ["VSS", "OUT", "B", "A", "IBIAS", "VBP", "VBND", "VBN", "G", "Y", "VDD"]
+
+# Tracks under the passives, bottom up. FB lies next to the outer guard ring.
+BAND = ["FB", "VSS"]
 
 PORTS = ["VDD", "VSS", "IN", "FB", "OUT", "IBIAS"]
 
@@ -223,97 +209,123 @@ def unit_order(counts):
     return half + middle + half[::-1]
 
 
-def mos_row(name, kind, shared, body, devices, x0, y_base):
-    """Draws one row and returns its top. y_base is the bottom of its tracks."""
-    finger = FINGER[name]
+def island_plan(devices):
+    """Strip and gate nets of one island, a shorted dummy at each end."""
+    fingers = {MOS[d][3] for d in devices}
     lengths = {MOS[d][1] for d in devices}
-    if len(lengths) != 1:
-        sys.exit(f"row {name}: devices differ in l")
-    length = lengths.pop()
-    counts = {}
+    if len(fingers) != 1 or len(lengths) != 1:
+        sys.exit(f"island {devices}: devices differ in l or finger width")
+    finger, length = fingers.pop(), lengths.pop()
+    first = MOS[devices[0]]
+    shared = first[6] if all(first[6] in (MOS[d][4], MOS[d][6]) for d in devices) else first[4]
+    pairs = {}
     for device in devices:
-        width, _, units = MOS[device]
-        fingers = width * units / finger
-        if abs(fingers / 2 - round(fingers / 2)) > 1e-6:
-            sys.exit(f"row {name}: {device} is not an even number of {finger} um fingers")
-        counts[device] = int(round(fingers / 2))
-    order = unit_order(counts)
+        width, _, units, _, drain, gate, source = MOS[device]
+        if shared not in (drain, source):
+            sys.exit(f"island {devices}: {device} does not touch {shared}")
+        count = width * units / finger / 2
+        if abs(count - round(count)) > 1e-6:
+            sys.exit(f"{device}: w * units / finger must be even")
+        pairs[device] = int(round(count))
 
-    # strips and gates, a shorted dummy at each end
-    strips = [shared, shared]
-    gates = [None]
-    for device in order:
-        gates += [GATE[device], GATE[device]]
-        strips += [DRAIN[device], shared]
+    strips, gates = [shared, shared], [None]
+    for device in unit_order(pairs):
+        _, _, _, _, drain, gate, source = MOS[device]
+        gates += [gate, gate]
+        strips += [source if drain == shared else drain, shared]
     gates.append(None)
     strips.append(shared)
+    return finger, length, strips, gates
 
-    below = [shared] + [n for n in dict.fromkeys(strips) if n != shared]
-    if body not in below:
-        below.append(body)
-    above = list(dict.fromkeys(g for g in gates if g))
 
-    y0 = y_base + (len(below) - 1) * PITCH + 0.8 + 0.13 + 0.15
-    y1 = y0 + finger
-    pitch = STRIP + length
-    xs = [x0 + i * pitch + STRIP / 2 for i in range(len(strips))]
-    x_end = xs[-1] + STRIP / 2
+def mos_row(name, kind, body, islands, x0, y_base):
+    """Draws one row and returns its top and right edge. y_base is the
+    bottom of its lowest track."""
+    plans = [island_plan(devices) for devices in islands]
+    below, above = [], []
+    for _, _, strips, gates in plans:
+        below += strips
+        above += [g for g in gates if g]
+    below = list(dict.fromkeys(below + [body]))
+    above = list(dict.fromkeys(above))
+
+    y0 = y_base + (len(below) - 1) * PITCH + 1.08
+    y_top = y0 + max(plan[0] for plan in plans)
     track_below = {net: y0 - 0.93 - i * PITCH for i, net in enumerate(below)}
-    y_licon = y1 + 0.235
-    track_above = {net: y_licon + 0.17 + 0.9 + i * PITCH for i, net in enumerate(above)}
-
-    box(DIFF, x0, y0, x_end, y1)
+    track_above = {net: y_top + 1.305 + i * PITCH for i, net in enumerate(above)}
+    y_guard = max(track_above.values()) + 0.6
     implant, other = (NSDM, PSDM) if kind == "n" else (PSDM, NSDM)
-    box(implant, x0 - IMPLANT, y0 - IMPLANT, x_end + IMPLANT, y1 + IMPLANT)
+    reach = {}
 
-    # source and drain strips
-    for x, net in zip(xs, strips):
-        mcons = contacted_strip(x, y0, y1)
-        stub(x, mcons[-1] + 0.145, track_below[net])
+    x = x0
+    for finger, length, strips, gates in plans:
+        y1 = y0 + finger
+        pitch = STRIP + length
+        xs = [x + i * pitch + STRIP / 2 for i in range(len(strips))]
+        x_end = xs[-1] + STRIP / 2
+        y_licon = y1 + 0.235
+        box(DIFF, x, y0, x_end, y1)
+        box(implant, x - IMPLANT, y0 - IMPLANT, x_end + IMPLANT, y1 + IMPLANT)
 
-    # gates
-    for i, net in enumerate(gates):
-        xg = xs[i] + STRIP / 2 + length / 2
-        head = max(length, 0.27)
-        box(POLY, xg - length / 2, y0 - 0.13, xg + length / 2, y1)
-        box(POLY, xg - head / 2, y1, xg + head / 2, y_licon + 0.25)
-        square(LICON, xg, y_licon + 0.085, CONTACT)
-        box(LI, xg - 0.085, y_licon - 0.08, xg + 0.085, y_licon + 0.28)
-        if net is None:
-            # dummy gate joined in li to the outer strip beside it
-            xo = xs[i] if i == 0 else xs[i + 1]
-            box(LI, min(xo, xg) - 0.085, y_licon - 0.08, max(xo, xg) + 0.085, y_licon + 0.25)
-            box(LI, xo - 0.085, y1 - 0.2, xo + 0.085, y_licon + 0.25)
-            continue
-        square(MCON, xg, y_licon + 0.085, CONTACT)
-        stub(xg, y_licon + 0.085 - 0.145, track_above[net])
-    box(NPC, x0, y_licon - 0.1, x_end, y_licon + 0.27)
+        # source and drain strips
+        for xc, net in zip(xs, strips):
+            mcons = contacted_strip(xc, y0, y1)
+            stub(xc, mcons[-1] + 0.145, track_below[net])
+            reach.setdefault(("below", net), []).append(xc)
 
-    # body tap around three sides, so that no diff is far from a tap
+        # gates
+        for i, net in enumerate(gates):
+            xg = xs[i] + STRIP / 2 + length / 2
+            head = max(length, 0.27)
+            box(POLY, xg - length / 2, y0 - 0.13, xg + length / 2, y1)
+            box(POLY, xg - head / 2, y1, xg + head / 2, y_licon + 0.25)
+            square(LICON, xg, y_licon + 0.085, CONTACT)
+            box(LI, xg - 0.085, y_licon - 0.08, xg + 0.085, y_licon + 0.28)
+            if net is None:
+                # dummy gate joined in li to the outer strip beside it
+                xo = xs[i] if i == 0 else xs[i + 1]
+                box(LI, min(xo, xg) - 0.085, y_licon - 0.08, max(xo, xg) + 0.085, y_licon + 0.25)
+                box(LI, xo - 0.085, y1 - 0.2, xo + 0.085, y_licon + 0.25)
+                continue
+            square(MCON, xg, y_licon + 0.085, CONTACT)
+            stub(xg, y_licon + 0.085 - 0.145, track_above[net])
+            reach.setdefault(("above", net), []).append(xg)
+        box(NPC, x, y_licon - 0.1, x_end, y_licon + 0.27)
+        x = x_end + 1.0
+    x_end = x - 1.0
+
+    # body tap on three sides, so that no diff is far from a tap. A guarded
+    # row closes it above its gate tracks.
     taps = [x0 - TAP_GAP - STRIP / 2, x_end + TAP_GAP + STRIP / 2]
     y_tap = y0 - TAP_GAP - STRIP
-    box(TAP, taps[0] - STRIP / 2, y_tap, taps[1] + STRIP / 2, y_tap + STRIP)
-    box(other, taps[0] - STRIP / 2 - IMPLANT, y_tap - IMPLANT,
-        taps[1] + STRIP / 2 + IMPLANT, y_tap + STRIP + IMPLANT)
-    box(LI, taps[0], y_tap + 0.06, taps[1], y_tap + STRIP - 0.06)
-    for x in column(taps[0], taps[1], 1.0):
-        square(LICON, x, y_tap + STRIP / 2, CONTACT)
-    for x in taps:
-        box(TAP, x - STRIP / 2, y_tap, x + STRIP / 2, y1)
-        box(other, x - STRIP / 2 - IMPLANT, y_tap - IMPLANT, x + STRIP / 2 + IMPLANT, y1 + IMPLANT)
-        box(LI, x - 0.085, y_tap + 0.06, x + 0.085, y0 + 0.1)
-        mcons = contacted_strip(x, y0, y1)
-        stub(x, mcons[-1] + 0.145, track_below[body])
+    y_cap = y_guard + STRIP if name in GUARDED else y0 + min(plan[0] for plan in plans)
+    strips_across = [y_tap] + ([y_guard] if name in GUARDED else [])
+    for y in strips_across:
+        box(TAP, taps[0] - STRIP / 2, y, taps[1] + STRIP / 2, y + STRIP)
+        box(other, taps[0] - STRIP / 2 - IMPLANT, y - IMPLANT,
+            taps[1] + STRIP / 2 + IMPLANT, y + STRIP + IMPLANT)
+        box(LI, taps[0], y + 0.06, taps[1], y + STRIP - 0.06)
+        for xc in column(taps[0], taps[1], 1.0):
+            square(LICON, xc, y + STRIP / 2, CONTACT)
+    for xc in taps:
+        box(TAP, xc - STRIP / 2, y_tap, xc + STRIP / 2, y_cap)
+        box(other, xc - STRIP / 2 - IMPLANT, y_tap - IMPLANT, xc + STRIP / 2 + IMPLANT, y_cap + IMPLANT)
+        box(LI, xc - 0.085, y_tap + 0.06, xc + 0.085, y_cap - 0.06)
+        mcons = contacted_strip(xc, y0, y0 + min(plan[0] for plan in plans))
+        stub(xc, mcons[-1] + 0.145, track_below[body])
+        reach.setdefault(("below", body), []).append(xc)
     if kind == "p":
         box(NWELL, taps[0] - STRIP / 2 - WELL_MARGIN, y_tap - WELL_MARGIN,
-            taps[1] + STRIP / 2 + WELL_MARGIN, y1 + WELL_MARGIN)
+            taps[1] + STRIP / 2 + WELL_MARGIN, y_cap + WELL_MARGIN)
 
-    x_lo, x_hi = taps[0] - 0.3, taps[1] + 0.3
-    for net, y in track_below.items():
-        add_track(net, y, x_lo, x_hi)
-    for net, y in track_above.items():
-        add_track(net, y, x_lo, x_hi)
-    return max(track_above.values()) + TRACK / 2, x_hi
+    # tracks run only as far as their own stubs
+    for side, levels in (("below", track_below), ("above", track_above)):
+        for net, y in levels.items():
+            xs_net = reach[(side, net)]
+            add_track(net, y, min(xs_net) - 0.3, max(xs_net) + 0.3)
+    if name in GUARDED:
+        return y_cap, taps[1] + 0.3
+    return max(track_above.values()) + TRACK / 2, taps[1] + 0.3
 
 
 # ---- Resistor bank ------------------------------------------------------------
@@ -327,7 +339,7 @@ def resistor_bank(x0, y_body):
     x = x0
     top = y_body
     poly_lo, poly_hi = y_body - HEAD, y_body
-    for name, (width, length) in RES.items():
+    for name, (width, length, first, last) in RES.items():
         count = max(2, 2 * round(length / SEGMENT / 2))
         segment = snap(length / count)
         if abs(segment * count - length) > 0.002 * length:
@@ -348,7 +360,7 @@ def resistor_bank(x0, y_body):
             y = y_top + SLOT - 0.6 if i % 2 else y_body - SLOT
             box(LI, centres[i] - 0.175, y, centres[i + 1] + 0.175, y + 0.6)
         # terminals, then the dummies shorted in met1 and tied to VSS
-        ends = [(ENDS[name][0], centres[1]), (ENDS[name][1], centres[count])]
+        ends = [(first, centres[1]), (last, centres[count])]
         dummies = [("VSS", centres[0]), ("VSS", centres[-1])]
         for net, xc in ends + dummies:
             for y in column(y_body - SLOT + 0.1, y_body - 0.1, 0.36):
@@ -372,8 +384,7 @@ def capacitors(x0, y0, y_band_top):
     band of tracks. Returns (net, x, layer) for each strap."""
     straps = []
     x = x0
-    for name, (width, length) in CAP.items():
-        top_net, bottom_net = ENDS[name]
+    for name, (width, length, top_net, bottom_net) in CAP.items():
         box(CAPM, x, y0, x + width, y0 + length)
         box(MET4, x, y0, x + width, y0 + length)
         box(MET3, x - PLATE, y0 - PLATE, x + width + PLATE, y0 + length + PLATE)
@@ -394,8 +405,8 @@ def capacitors(x0, y0, y_band_top):
 
 # ---- Floor plan ---------------------------------------------------------------
 
-band_nets = ["VSS"] + [n for n in dict.fromkeys(sum((list(ENDS[k]) for k in ENDS), []))
-                       if n != "VSS"]
+ends = [net for entry in list(RES.values()) + list(CAP.values()) for net in entry[2:]]
+band_nets = list(dict.fromkeys(BAND + ends))
 band_y0 = 1.5
 band = {net: band_y0 + i * PITCH for i, net in enumerate(band_nets)}
 band_top = band_y0 + (len(band_nets) - 1) * PITCH + 1.0
@@ -429,8 +440,8 @@ rows_x = channel + len(SPINES) * PITCH + 2.0
 
 y = band_top + 1.0
 right = rows_x
-for name, kind, shared, body, devices in ROWS:
-    y, x_hi = mos_row(name, kind, shared, body, devices, rows_x, y)
+for name, kind, body, islands in ROWS:
+    y, x_hi = mos_row(name, kind, body, islands, rows_x, y)
     right = max(right, x_hi)
     y += ROW_GAP
 column_top = y
@@ -492,7 +503,7 @@ for net in PORTS:
         if not candidates:
             sys.exit(f"port {net} has no metal")
         _, y, x0, x1 = candidates[0]
-        label(MET2, net, x0 + 0.2, y)
+        label(MET2, net, x1 - 0.2 if x1 < channel else x0 + 0.2, y)
 
 # ---- Output -------------------------------------------------------------------
 
