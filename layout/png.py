@@ -45,5 +45,7 @@ for layer, datatype, colour, name in LAYERS:
     view.insert_layer(view.end_layers(), props)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1600, 560)
+box = view.cellview(index).layout().top_cell().dbbox()
+width = 1600
+view.save_image(png, width, int(width * box.height() / box.width()) + 1)
 print(f"wrote {png}")

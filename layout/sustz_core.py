@@ -53,17 +53,19 @@ CAP = {
 }
 
 # ---- Placement ----------------------------------------------------------------
-# MOS rows from bottom to top: name, kind, body net and islands. An island is
-# one diffusion whose devices share a strip net, with a shorted dummy at each
-# end. The input row is closed by a guard ring.
+# MOS rows from bottom to top: name, place, kind, body net and islands. A row
+# is placed in the column right of the channel or above the passives, where it
+# ends at the channel. An island is one diffusion whose devices share a strip
+# net, with a shorted dummy at each end. The input row is closed by a guard
+# ring.
 
 ROWS = [
-    ("input",  "n", "VSS", [["xmf"]]),
-    ("gain",   "n", "VSS", [["xmg"]]),
-    ("sink",   "n", "VSS", [["xmk", "xmnb"]]),
-    ("load",   "p", "Y",   [["xml", "xmd", "xm3"]]),
-    ("shift",  "p", "OUT", [["xms"]]),
-    ("source", "p", "VDD", [["xm4", "xmss", "xmpb", "xmpn"]]),
+    ("input",  "column", "n", "VSS", [["xmf"]]),
+    ("gain",   "column", "n", "VSS", [["xmg"]]),
+    ("shift",  "column", "p", "OUT", [["xms"]]),
+    ("load",   "column", "p", "Y",   [["xml", "xmd", "xm3"]]),
+    ("sink",   "above",  "n", "VSS", [["xmk", "xmnb"]]),
+    ("source", "above",  "p", "VDD", [["xm4", "xmss", "xmpb", "xmpn"]]),
 ]
 GUARDED = {"input"}
 
@@ -236,6 +238,15 @@ def island_plan(devices):
     gates.append(None)
     strips.append(shared)
     return finger, length, strips, gates
+
+
+def row_width(islands):
+    """Width of a row from the outer edge of one tap to the other."""
+    width = 2 * (TAP_GAP + STRIP) + (len(islands) - 1) * 1.0
+    for devices in islands:
+        _, length, strips, gates = island_plan(devices)
+        width += len(strips) * STRIP + len(gates) * length
+    return width
 
 
 def mos_row(name, kind, body, islands, x0, y_base):
@@ -430,7 +441,8 @@ for net, xc, kind in straps:
     via2(xc, y)
     reach_left[net] = min(reach_left.get(net, xc), xc)
 
-left_right = max(bank_right, caps_right)
+above = [row for row in ROWS if row[1] == "above"]
+left_right = max([bank_right, caps_right] + [1.5 + row_width(row[4]) for row in above])
 for net, y in band.items():
     add_track(net, y, reach_left[net] - 0.3, left_right)
 
@@ -440,12 +452,17 @@ rows_x = channel + len(SPINES) * PITCH + 2.0
 
 y = band_top + 1.0
 right = rows_x
-for name, kind, body, islands in ROWS:
-    y, x_hi = mos_row(name, kind, body, islands, rows_x, y)
-    right = max(right, x_hi)
+for name, place, kind, body, islands in ROWS:
+    if place == "column":
+        y, x_hi = mos_row(name, kind, body, islands, rows_x, y)
+        right = max(right, x_hi)
+        y += ROW_GAP
+y = max(bank_top, y) + ROW_GAP
+for name, place, kind, body, islands in above:
+    x0 = left_right - row_width(islands) + TAP_GAP + STRIP
+    y, _ = mos_row(name, kind, body, islands, x0, y)
     y += ROW_GAP
-column_top = y
-top = max(bank_top, column_top)
+top = y - ROW_GAP
 
 # ---- Spines -------------------------------------------------------------------
 
