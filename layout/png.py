@@ -21,7 +21,7 @@ LAYERS = [
     (68, 20, 0x0000ff, "met1"),
     (69, 20, 0xff00ff, "met2"),
     (70, 20, 0x00c0c0, "met3"),
-    (89, 44, 0xc0c000, "capm"),
+    (89, 44, 0x806000, "capm"),
     (71, 20, 0xff8000, "met4"),
 ]
 
@@ -40,7 +40,8 @@ for layer, datatype, colour, name in LAYERS:
     props.name = name
     props.fill_color = colour
     props.frame_color = colour
-    props.dither_pattern = 5 if layer < 69 else 1
+    props.dither_pattern = 9 if (layer, datatype) == (89, 44) else (5 if layer < 69 else 1)
+    props.width = 2 if (layer, datatype) == (89, 44) else 1
     props.transparent = True
     view.insert_layer(view.end_layers(), props)
 view.max_hier()

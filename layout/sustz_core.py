@@ -73,7 +73,8 @@ GUARDED = {"input"}
 # to right. Every net with more than one track needs one.
 SPINES = ["VSS", "OUT", "B", "A", "IBIAS", "VBP", "VBND", "VBN", "G", "Y", "VDD"]
 
-# Tracks under the passives, bottom up. FB lies next to the outer guard ring.
+# Tracks under the passives, bottom up. The first lies next to the outer
+# guard ring, which closes a ring of its own around it.
 BAND = ["FB", "VSS"]
 
 PORTS = ["VDD", "VSS", "IN", "FB", "OUT", "IBIAS"]
@@ -506,6 +507,22 @@ for y in [y0 + 0.5 + i * 2.0 for i in range(int((y1 - y0 - 1.0) / 2.0) + 1)]:
     for xc in (x0 + 0.145, x1 - 0.145):
         square(LICON, xc, y, CONTACT)
         square(MCON, xc, y, CONTACT)
+# ring around the first band track, closed on the outer ring
+first = band_nets[0]
+xs_first = [t[2:] for t in tracks if t[0] == first and abs(t[1] - band[first]) < 1e-6][0]
+g0, g1 = xs_first[0] - 0.6 - STRIP, xs_first[1] + 0.6
+g_top = band[first] + TRACK / 2 + 0.2
+for a, b in (((g0, y0), (g0 + STRIP, g_top + STRIP)), ((g1, y0), (g1 + STRIP, g_top + STRIP)),
+             ((g0, g_top), (g1 + STRIP, g_top + STRIP))):
+    box(TAP, a[0], a[1], b[0], b[1])
+    box(PSDM, a[0] - IMPLANT, a[1] - IMPLANT, b[0] + IMPLANT, b[1] + IMPLANT)
+    box(LI, a[0], a[1], b[0], b[1])
+for xc in column(g0 + 0.3, g1 + STRIP - 0.3, 1.0):
+    square(LICON, xc, g_top + STRIP / 2, CONTACT)
+for xc in (g0 + STRIP / 2, g1 + STRIP / 2):
+    for yc in column(y0 + STRIP + 0.3, g_top - 0.1, 0.5):
+        square(LICON, xc, yc, CONTACT)
+
 box(MET1, 0.5, y0, 0.8, band["VSS"] + 0.16)
 via1(0.65, band["VSS"])
 box(MET2, 0.4, band["VSS"] - TRACK / 2, 1.1, band["VSS"] + TRACK / 2)
