@@ -31,7 +31,7 @@ MOS = {
     "xms":  (60,   0.3,  1,     6,      "VSS",   "B",     "OUT"),
 }
 
-# Resistors are cut into an even number of equal straight segments near
+# Resistors are cut into an even number of equal straight segments of at most
 # SEGMENT long, so both ends of each come out at the bottom of the bank.
 RES = {
     #         w      l      ends
@@ -41,7 +41,7 @@ RES = {
     "xrc":  (0.35,  220,   "B",    "C"),
     "xrf":  (0.69,  425,   "OUT",  "FB"),
 }
-SEGMENT = 50
+SEGMENT = 45
 
 # MIM capacitors, left to right over the resistors. The top plate comes first.
 CAP = {
@@ -352,7 +352,7 @@ def resistor_bank(x0, y_body):
     top = y_body
     poly_lo, poly_hi = y_body - HEAD, y_body
     for name, (width, length, first, last) in RES.items():
-        count = max(2, 2 * round(length / SEGMENT / 2))
+        count = 2 * math.ceil(length / SEGMENT / 2)
         segment = snap(length / count)
         if abs(segment * count - length) > 0.002 * length:
             sys.exit(f"{name}: {count} segments of {segment} miss l={length}")
@@ -458,7 +458,8 @@ for name, place, kind, body, islands in ROWS:
         y, x_hi = mos_row(name, kind, body, islands, rows_x, y)
         right = max(right, x_hi)
         y += ROW_GAP
-y = max(bank_top, y) + ROW_GAP
+caps_top = y_body + 1.0 + max(entry[1] for entry in CAP.values()) + PLATE
+y = max(bank_top, caps_top, y) + ROW_GAP
 for name, place, kind, body, islands in above:
     x0 = left_right - row_width(islands) + TAP_GAP + STRIP
     y, _ = mos_row(name, kind, body, islands, x0, y)
