@@ -38,8 +38,8 @@ RES = {
     "xrbn": (0.35,  4000,  "VBND", "VBN"),
     "xrbp": (0.35,  500,   "IBIAS", "VBP"),
     "xr1":  (0.35,  550,   "A",    "VSS"),
-    "xrc":  (0.35,  220,   "B",    "C"),
     "xrf":  (0.69,  425,   "OUT",  "FB"),
+    "xrc":  (0.35,  220,   "B",    "C"),
 }
 SEGMENT = 45
 
@@ -70,12 +70,14 @@ ROWS = [
 GUARDED = {"input"}
 
 # Vertical spines in the channel between the passives and the MOS rows, left
-# to right. Every net with more than one track needs one.
-SPINES = ["VSS", "OUT", "B", "A", "IBIAS", "VBP", "VBND", "VBN", "G", "Y", "VDD"]
+# to right, and the tracks under the passives, bottom up. Every net with more
+# than one track needs a spine. B lies only beside nets that follow it, because
+# its coupling to A acts as a Miller capacitance of MG and its capacitance to
+# the rails adds peaking. The first band track lies next to the outer guard
+# ring, which closes a ring of its own around it.
 
-# Tracks under the passives, bottom up. The first lies next to the outer
-# guard ring, which closes a ring of its own around it.
-BAND = ["FB", "VSS"]
+SPINES = ["VSS", "A", "IBIAS", "VBP", "VBND", "VBN", "VDD", "Y", "G", "B", "OUT"]
+BAND = ["FB", "VSS", "A", "IBIAS", "VBP", "VBND", "VBN", "VDD", "C", "B", "OUT"]
 
 PORTS = ["VDD", "VSS", "IN", "FB", "OUT", "IBIAS"]
 
