@@ -13,7 +13,9 @@ import gdstk
 # Sizes and connections follow circuits/sustz_core.sp. A MOS entry is w and l
 # of one unit, the unit count, the finger width and the drain, gate and source
 # nets. Each unit pair of fingers is drawn around its own centre strip, so the
-# fingers of a device (w * units / finger) must come out even.
+# fingers of a device (w * units / finger) must come out even. The mirror units
+# are drawn as 2 um finger pairs, because their odd unit counts cannot share
+# drain strips at full width.
 
 MOS = {
     #         w     l     units  finger  drain    gate     source
@@ -79,31 +81,34 @@ GUARDED = {"input"}
 SPINES = ["VSS", "A", "IBIAS", "VBP", "VBND", "VBN", "VDD", "Y", "G", "B", "OUT"]
 BAND = ["FB", "VSS", "A", "IBIAS", "VBP", "VBND", "VBN", "VDD", "C", "B", "OUT"]
 
+# Nets whose tracks lie next to the diffusion of each row, away from the rails.
+NEAR = ["B"]
+
 PORTS = ["VDD", "VSS", "IN", "FB", "OUT", "IBIAS"]
 
 # ---- Layers -------------------------------------------------------------------
 
 NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
+DIFF  = (65, 20)
+TAP   = (65, 44)
+POLY  = (66, 20)
 RBODY = (66, 13)
 LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-VIA3 = (70, 44)
-MET4 = (71, 20)
-CAPM = (89, 44)
-RPM = (86, 20)
-NSDM = (93, 44)
-PSDM = (94, 20)
-NPC = (95, 20)
-TEXT = {LI: 5, MET1: 5, MET2: 5, MET3: 5, MET4: 5}
+LI    = (67, 20)
+MCON  = (67, 44)
+MET1  = (68, 20)
+VIA1  = (68, 44)
+MET2  = (69, 20)
+VIA2  = (69, 44)
+MET3  = (70, 20)
+VIA3  = (70, 44)
+MET4  = (71, 20)
+CAPM  = (89, 44)
+RPM   = (86, 20)
+NSDM  = (93, 44)
+PSDM  = (94, 20)
+NPC   = (95, 20)
+TEXT  = {LI: 5, MET1: 5, MET2: 5, MET3: 5, MET4: 5}
 
 # ---- Rules and pitches --------------------------------------------------------
 
@@ -166,12 +171,14 @@ def via3(x, y):
     square(VIA3, x, y, 0.2)
 
 
-def contacted_strip(x, y0, y1, net_stub_to=None):
-    """licon, li and mcon along a vertical strip of diff or tap at x."""
+def contacted_strip(x, y0, y1):
+    """licon and li along a vertical strip of diff or tap at x, and two mcons
+    at its foot. Metal stays off the rest of the strip to keep the coupling
+    between drains and gates low."""
     for y in column(y0 + 0.12, y1 - 0.12, 0.34):
         square(LICON, x, y, CONTACT)
     box(LI, x - 0.085, y0 + 0.04, x + 0.085, y1 - 0.04)
-    mcons = column(y0 + 0.12, y1 - 0.12, 0.36)
+    mcons = column(y0 + 0.12, y1 - 0.12, 0.36)[:2]
     for y in mcons:
         square(MCON, x, y, CONTACT)
     return mcons
@@ -261,7 +268,9 @@ def mos_row(name, kind, body, islands, x0, y_base):
         below += strips
         above += [g for g in gates if g]
     below = list(dict.fromkeys(below + [body]))
+    below.sort(key=lambda net: net not in NEAR)
     above = list(dict.fromkeys(above))
+    above.sort(key=lambda net: net not in NEAR)
 
     y0 = y_base + (len(below) - 1) * PITCH + 1.08
     y_top = y0 + max(plan[0] for plan in plans)
