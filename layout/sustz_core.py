@@ -125,6 +125,7 @@ HEAD = 2.1             # resistor poly past its body
 SLOT = 2.0             # licon slot in each head
 PLATE = 0.2            # met3 around capm
 ROW_GAP = 1.6          # between the tracks of adjacent rows
+LATCHUP = 28.0         # longest diffusion tapped at its ends only
 
 GRID = 0.005
 
@@ -317,12 +318,15 @@ def mos_row(name, kind, body, islands, x0, y_base):
         x = x_end + 1.0
     x_end = x - 1.0
 
-    # body tap on three sides, so that no diff is far from a tap. A guarded
-    # row closes it above its gate tracks.
+    # body taps at both ends, and along the bottom of a row too long for the
+    # 15 um latch-up distance. A guarded row closes a ring above its gate
+    # tracks. The n-wells stay small, because their capacitance loads Y and
+    # OUT.
     taps = [x0 - TAP_GAP - STRIP / 2, x_end + TAP_GAP + STRIP / 2]
-    y_tap = y0 - TAP_GAP - STRIP
+    y_tap = y0 - TAP_GAP - STRIP if x_end - x0 > LATCHUP or name in GUARDED else y0
     y_cap = y_guard + STRIP if name in GUARDED else y0 + min(plan[0] for plan in plans)
-    strips_across = [y_tap] + ([y_guard] if name in GUARDED else [])
+    strips_across = [y_tap] if x_end - x0 > LATCHUP else []
+    strips_across += [y_guard] if name in GUARDED else []
     for y in strips_across:
         box(TAP, taps[0] - STRIP / 2, y, taps[1] + STRIP / 2, y + STRIP)
         box(other, taps[0] - STRIP / 2 - IMPLANT, y - IMPLANT,
