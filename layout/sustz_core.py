@@ -539,9 +539,9 @@ for xc in (g0 + STRIP / 2, g1 + STRIP / 2):
     for yc in column(y0 + STRIP + 0.3, g_top - 0.1, 0.5):
         square(LICON, xc, yc, CONTACT)
 
+# outer ring onto the VSS band track
 box(MET1, 0.5, y0, 0.8, band["VSS"] + 0.16)
 via1(0.65, band["VSS"])
-box(MET2, 0.4, band["VSS"] - TRACK / 2, 1.1, band["VSS"] + TRACK / 2)
 
 # ---- Ports --------------------------------------------------------------------
 
