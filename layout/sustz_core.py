@@ -73,12 +73,13 @@ GUARDED = {"input"}
 
 # Vertical spines in the channel between the passives and the MOS rows, left
 # to right, and the tracks under the passives, bottom up. Every net with more
-# than one track needs a spine. B lies only beside nets that follow it, because
-# its coupling to A acts as a Miller capacitance of MG and its capacitance to
-# the rails adds peaking. The first band track lies next to the outer guard
-# ring, which closes a ring of its own around it.
+# than one track needs a spine, and an empty name leaves a slot free. B lies
+# only near nets that follow it, one slot away, because its coupling to A acts
+# as a Miller capacitance of MG and its capacitance to the rails adds peaking.
+# The first band track lies next to the outer guard ring, which closes a ring
+# of its own around it.
 
-SPINES = ["VSS", "A", "IBIAS", "VBP", "VBND", "VBN", "VDD", "Y", "G", "B", "OUT"]
+SPINES = ["VSS", "A", "IBIAS", "VBP", "VBND", "VBN", "VDD", "Y", "G", "", "B", "", "OUT"]
 BAND = ["FB", "VSS", "A", "IBIAS", "VBP", "VBND", "VBN", "VDD", "C", "B", "OUT"]
 
 # Nets whose tracks lie next to the diffusion of each row, away from the rails.
@@ -463,7 +464,7 @@ for net, y in band.items():
     add_track(net, y, reach_left[net] - 0.3, left_right)
 
 channel = left_right + 1.5
-spine_x = {net: channel + i * PITCH for i, net in enumerate(SPINES)}
+spine_x = {net: channel + i * PITCH for i, net in enumerate(SPINES) if net}
 rows_x = channel + len(SPINES) * PITCH + 2.0
 
 y = band_top + 1.0
