@@ -1,0 +1,567 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# sustz_core.py    hand-placed layout of the transimpedance core
+# ------------------------------------------------------------------------------
+# Units are um. Every coordinate is snapped to the 5 nm grid.
+
+import math
+import sys
+
+import gdstk
+
+# ---- Device table -------------------------------------------------------------
+# Sizes and connections follow circuits/sustz_core.sp. A MOS entry is w and l
+# of one unit, the unit count, the finger width and the drain, gate and source
+# nets. Each unit pair of fingers is drawn around its own centre strip, so the
+# fingers of a device (w * units / finger) must come out even. The mirror units
+# are drawn as 2 um finger pairs, because their odd unit counts cannot share
+# drain strips at full width.
+
+MOS = {
+    #         w     l     units  finger  drain    gate     source
+    "xmf":  (40,   2,    1,     5,      "VDD",   "IN",    "A"),
+    "xmg":  (40,   2,    1,     5,      "B",     "A",     "VSS"),
+    "xml":  (40,   1,    1,     5,      "B",     "G",     "Y"),
+    "xmd":  (40,   1,    1,     5,      "G",     "G",     "Y"),
+    "xm3":  (10,   1,    1,     5,      "VSS",   "B",     "Y"),
+    "xm4":  (4,    2,    12,    2,      "Y",     "VBP",   "VDD"),
+    "xmpb": (4,    2,    1,     2,      "IBIAS", "IBIAS", "VDD"),
+    "xmpn": (4,    2,    1,     2,      "VBND",  "VBP",   "VDD"),
+    "xmss": (4,    2,    6,     2,      "OUT",   "VBP",   "VDD"),
+    "xmnb": (4,    8,    1,     2,      "VBND",  "VBND",  "VSS"),
+    "xmk":  (4,    8,    5,     2,      "G",     "VBN",   "VSS"),
+    "xms":  (60,   0.3,  1,     6,      "VSS",   "B",     "OUT"),
+}
+
+# Resistors are cut into an even number of equal straight segments of at most
+# SEGMENT long, so both ends of each come out at the bottom of the bank.
+RES = {
+    #         w      l      ends
+    "xrbn": (0.35,  4000,  "VBND", "VBN"),
+    "xrbp": (0.35,  500,   "IBIAS", "VBP"),
+    "xr1":  (0.35,  550,   "A",    "VSS"),
+    "xrf":  (0.69,  425,   "OUT",  "FB"),
+    "xrc":  (0.35,  220,   "B",    "C"),
+}
+SEGMENT = 45
+
+# MIM capacitors, left to right over the resistors. The top plate comes first.
+CAP = {
+    #         w    l    top    bottom
+    "xcbn": (45,  45,  "VBN", "VSS"),
+    "xcbp": (20,  20,  "VBP", "VDD"),
+    "xcc":  (20,  20,  "C",   "VSS"),
+    "xcf":  (7,   7,   "OUT", "FB"),
+}
+
+# ---- Placement ----------------------------------------------------------------
+# MOS rows from bottom to top: name, place, kind, body net and islands. A row
+# is placed in the column right of the channel or above the passives, where it
+# ends at the channel. An island is one diffusion whose devices share a strip
+# net, with a shorted dummy at each end. The input row is closed by a guard
+# ring.
+
+ROWS = [
+    ("input",  "column", "n", "VSS", [["xmf"]]),
+    ("gain",   "column", "n", "VSS", [["xmg"]]),
+    ("shift",  "column", "p", "OUT", [["xms"]]),
+    ("load",   "column", "p", "Y",   [["xml", "xmd", "xm3"]]),
+    ("sink",   "above",  "n", "VSS", [["xmk", "xmnb"]]),
+    ("source", "above",  "p", "VDD", [["xm4", "xmss", "xmpb", "xmpn"]]),
+]
+GUARDED = {"input"}
+
+# Vertical spines in the channel between the passives and the MOS rows, left
+# to right, and the tracks under the passives, bottom up. Every net with more
+# than one track needs a spine, and an empty name leaves a slot free. B lies
+# only near nets that follow it, one slot away, because its coupling to A acts
+# as a Miller capacitance of MG and its capacitance to the rails adds peaking.
+# The first band track lies next to the outer guard ring, which closes a ring
+# of its own around it.
+
+SPINES = ["VSS", "A", "IBIAS", "VBP", "VBND", "VBN", "VDD", "Y", "G", "", "B", "", "OUT"]
+BAND = ["FB", "VSS", "A", "IBIAS", "VBP", "VBND", "VBN", "VDD", "C", "B", "OUT"]
+
+# Nets whose tracks lie next to the diffusion of each row, away from the rails.
+NEAR = ["B"]
+
+PORTS = ["VDD", "VSS", "IN", "FB", "OUT", "IBIAS"]
+
+# ---- Layers -------------------------------------------------------------------
+
+NWELL = (64, 20)
+DIFF  = (65, 20)
+TAP   = (65, 44)
+POLY  = (66, 20)
+RBODY = (66, 13)
+LICON = (66, 44)
+LI    = (67, 20)
+MCON  = (67, 44)
+MET1  = (68, 20)
+VIA1  = (68, 44)
+MET2  = (69, 20)
+VIA2  = (69, 44)
+MET3  = (70, 20)
+VIA3  = (70, 44)
+MET4  = (71, 20)
+CAPM  = (89, 44)
+RPM   = (86, 20)
+NSDM  = (93, 44)
+PSDM  = (94, 20)
+NPC   = (95, 20)
+TEXT  = {LI: 5, MET1: 5, MET2: 5, MET3: 5, MET4: 5}
+
+# ---- Rules and pitches --------------------------------------------------------
+
+STRIP = 0.29           # source and drain strip between gates
+CONTACT = 0.17         # licon and mcon
+TRACK = 0.3            # met2 track width
+PITCH = 0.8            # met2 track pitch
+SPINE = 0.4            # met3 spine width
+TAP_GAP = 0.4          # diff to tap
+WELL_MARGIN = 0.2      # n-well around pdiff and n-tap
+IMPLANT = 0.125        # select implant around diff and tap
+RES_GAP = 0.5          # poly between resistor segments
+HEAD = 2.1             # resistor poly past its body
+SLOT = 2.0             # licon slot in each head
+PLATE = 0.2            # met3 around capm
+ROW_GAP = 1.6          # between the tracks of adjacent rows
+LATCHUP = 28.0         # longest diffusion tapped at its ends only
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+# ---- Drawing helpers ----------------------------------------------------------
+
+cell = gdstk.Cell("sustz_core")
+
+
+def box(layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def square(layer, x, y, size):
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def label(layer, text, x, y):
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=TEXT[layer]))
+
+
+def column(y0, y1, pitch):
+    """Centres of contacts of one pitch that fit in [y0, y1]."""
+    count = max(1, int((y1 - y0 - CONTACT) / pitch + 1e-9) + 1)
+    start = (y0 + y1) / 2 - (count - 1) * pitch / 2
+    return [start + i * pitch for i in range(count)]
+
+
+def via1(x, y):
+    square(VIA1, x, y, 0.15)
+
+
+def via2(x, y):
+    square(VIA2, x, y, 0.2)
+
+
+def via3(x, y):
+    square(VIA3, x, y, 0.2)
+
+
+def contacted_strip(x, y0, y1):
+    """licon and li along a vertical strip of diff or tap at x, and two mcons
+    at its foot. Metal stays off the rest of the strip to keep the coupling
+    between drains and gates low."""
+    for y in column(y0 + 0.12, y1 - 0.12, 0.34):
+        square(LICON, x, y, CONTACT)
+    box(LI, x - 0.085, y0 + 0.04, x + 0.085, y1 - 0.04)
+    mcons = column(y0 + 0.12, y1 - 0.12, 0.36)[:2]
+    for y in mcons:
+        square(MCON, x, y, CONTACT)
+    return mcons
+
+
+# ---- Tracks and spines --------------------------------------------------------
+# A track is a horizontal met2 line of one net. Every track of a net with a
+# spine is stretched to that spine and dropped onto it with a via2.
+
+tracks = []
+
+
+def add_track(net, y, x0, x1):
+    tracks.append([net, snap(y), min(x0, x1), max(x0, x1)])
+
+
+def stub(x, y_from, y_track):
+    """met1 from a contact column down or up to a track, with its via1."""
+    if y_track < y_from:
+        box(MET1, x - 0.13, y_track - 0.16, x + 0.13, y_from)
+    else:
+        box(MET1, x - 0.13, y_from, x + 0.13, y_track + 0.16)
+    via1(x, y_track)
+
+
+# ---- MOS row ------------------------------------------------------------------
+
+def unit_order(counts):
+    """Common-centroid order of units: halves mirrored, odd units centred."""
+    half, middle = [], []
+    pools = {name: count // 2 for name, count in counts.items()}
+    for name, count in counts.items():
+        if count % 2:
+            middle.append(name)
+    while any(pools.values()):
+        for name in sorted(pools, key=lambda n: -pools[n]):
+            if pools[name]:
+                half.append(name)
+                pools[name] -= 1
+    return half + middle + half[::-1]
+
+
+def island_plan(devices):
+    """Strip and gate nets of one island, a shorted dummy at each end."""
+    fingers = {MOS[d][3] for d in devices}
+    lengths = {MOS[d][1] for d in devices}
+    if len(fingers) != 1 or len(lengths) != 1:
+        sys.exit(f"island {devices}: devices differ in l or finger width")
+    finger, length = fingers.pop(), lengths.pop()
+    first = MOS[devices[0]]
+    shared = first[6] if all(first[6] in (MOS[d][4], MOS[d][6]) for d in devices) else first[4]
+    pairs = {}
+    for device in devices:
+        width, _, units, _, drain, gate, source = MOS[device]
+        if shared not in (drain, source):
+            sys.exit(f"island {devices}: {device} does not touch {shared}")
+        count = width * units / finger / 2
+        if abs(count - round(count)) > 1e-6:
+            sys.exit(f"{device}: w * units / finger must be even")
+        pairs[device] = int(round(count))
+
+    strips, gates = [shared, shared], [None]
+    for device in unit_order(pairs):
+        _, _, _, _, drain, gate, source = MOS[device]
+        gates += [gate, gate]
+        strips += [source if drain == shared else drain, shared]
+    gates.append(None)
+    strips.append(shared)
+    return finger, length, strips, gates
+
+
+def row_width(islands):
+    """Width of a row from the outer edge of one tap to the other."""
+    width = 2 * (TAP_GAP + STRIP) + (len(islands) - 1) * 1.0
+    for devices in islands:
+        _, length, strips, gates = island_plan(devices)
+        width += len(strips) * STRIP + len(gates) * length
+    return width
+
+
+def mos_row(name, kind, body, islands, x0, y_base):
+    """Draws one row and returns its top and right edge. y_base is the
+    bottom of its lowest track."""
+    plans = [island_plan(devices) for devices in islands]
+    below, above = [], []
+    for _, _, strips, gates in plans:
+        below += strips
+        above += [g for g in gates if g]
+    below = list(dict.fromkeys(below + [body]))
+    below.sort(key=lambda net: net not in NEAR)
+    above = list(dict.fromkeys(above))
+    above.sort(key=lambda net: net not in NEAR)
+
+    y0 = y_base + (len(below) - 1) * PITCH + 1.08
+    y_top = y0 + max(plan[0] for plan in plans)
+    track_below = {net: y0 - 0.93 - i * PITCH for i, net in enumerate(below)}
+    track_above = {net: y_top + 1.305 + i * PITCH for i, net in enumerate(above)}
+    y_guard = max(track_above.values()) + 0.6
+    implant, other = (NSDM, PSDM) if kind == "n" else (PSDM, NSDM)
+    reach = {}
+
+    x = x0
+    for finger, length, strips, gates in plans:
+        y1 = y0 + finger
+        pitch = STRIP + length
+        xs = [x + i * pitch + STRIP / 2 for i in range(len(strips))]
+        x_end = xs[-1] + STRIP / 2
+        y_licon = y1 + 0.235
+        box(DIFF, x, y0, x_end, y1)
+        box(implant, x - IMPLANT, y0 - IMPLANT, x_end + IMPLANT, y1 + IMPLANT)
+
+        # source and drain strips
+        for xc, net in zip(xs, strips):
+            mcons = contacted_strip(xc, y0, y1)
+            stub(xc, mcons[-1] + 0.145, track_below[net])
+            reach.setdefault(("below", net), []).append(xc)
+
+        # gates
+        for i, net in enumerate(gates):
+            xg = xs[i] + STRIP / 2 + length / 2
+            head = max(length, 0.27)
+            box(POLY, xg - length / 2, y0 - 0.13, xg + length / 2, y1)
+            box(POLY, xg - head / 2, y1, xg + head / 2, y_licon + 0.25)
+            square(LICON, xg, y_licon + 0.085, CONTACT)
+            box(LI, xg - 0.085, y_licon - 0.08, xg + 0.085, y_licon + 0.28)
+            if net is None:
+                # dummy gate joined in li to the outer strip beside it
+                xo = xs[i] if i == 0 else xs[i + 1]
+                box(LI, min(xo, xg) - 0.085, y_licon - 0.08, max(xo, xg) + 0.085, y_licon + 0.25)
+                box(LI, xo - 0.085, y1 - 0.2, xo + 0.085, y_licon + 0.25)
+                continue
+            square(MCON, xg, y_licon + 0.085, CONTACT)
+            stub(xg, y_licon + 0.085 - 0.145, track_above[net])
+            reach.setdefault(("above", net), []).append(xg)
+        box(NPC, x, y_licon - 0.1, x_end, y_licon + 0.27)
+        x = x_end + 1.0
+    x_end = x - 1.0
+
+    # body taps at both ends, and along the bottom of a row too long for the
+    # 15 um latch-up distance. A guarded row closes a ring above its gate
+    # tracks. The n-wells stay small, because their capacitance loads Y and
+    # OUT.
+    taps = [x0 - TAP_GAP - STRIP / 2, x_end + TAP_GAP + STRIP / 2]
+    y_tap = y0 - TAP_GAP - STRIP if x_end - x0 > LATCHUP or name in GUARDED else y0
+    y_cap = y_guard + STRIP if name in GUARDED else y0 + min(plan[0] for plan in plans)
+    strips_across = [y_tap] if x_end - x0 > LATCHUP else []
+    strips_across += [y_guard] if name in GUARDED else []
+    for y in strips_across:
+        box(TAP, taps[0] - STRIP / 2, y, taps[1] + STRIP / 2, y + STRIP)
+        box(other, taps[0] - STRIP / 2 - IMPLANT, y - IMPLANT,
+            taps[1] + STRIP / 2 + IMPLANT, y + STRIP + IMPLANT)
+        box(LI, taps[0], y + 0.06, taps[1], y + STRIP - 0.06)
+        for xc in column(taps[0], taps[1], 1.0):
+            square(LICON, xc, y + STRIP / 2, CONTACT)
+    for xc in taps:
+        box(TAP, xc - STRIP / 2, y_tap, xc + STRIP / 2, y_cap)
+        box(other, xc - STRIP / 2 - IMPLANT, y_tap - IMPLANT, xc + STRIP / 2 + IMPLANT, y_cap + IMPLANT)
+        box(LI, xc - 0.085, y_tap + 0.06, xc + 0.085, y_cap - 0.06)
+        mcons = contacted_strip(xc, y0, y0 + min(plan[0] for plan in plans))
+        stub(xc, mcons[-1] + 0.145, track_below[body])
+        reach.setdefault(("below", body), []).append(xc)
+    if kind == "p":
+        box(NWELL, taps[0] - STRIP / 2 - WELL_MARGIN, y_tap - WELL_MARGIN,
+            taps[1] + STRIP / 2 + WELL_MARGIN, y_cap + WELL_MARGIN)
+
+    # tracks run only as far as their own stubs
+    for side, levels in (("below", track_below), ("above", track_above)):
+        for net, y in levels.items():
+            xs_net = reach[(side, net)]
+            add_track(net, y, min(xs_net) - 0.3, max(xs_net) + 0.3)
+    if name in GUARDED:
+        return y_cap, taps[1] + 0.3
+    return max(track_above.values()) + TRACK / 2, taps[1] + 0.3
+
+
+# ---- Resistor bank ------------------------------------------------------------
+
+def resistor_bank(x0, y_body):
+    """Draws every resistor as a group of segments with a dummy at each end.
+
+    Returns the terminals as (net, x, y of the bottom contact top) and the
+    bank's right edge and top."""
+    terminals = []
+    x = x0
+    top = y_body
+    poly_lo, poly_hi = y_body - HEAD, y_body
+    for name, (width, length, first, last) in RES.items():
+        count = 2 * math.ceil(length / SEGMENT / 2)
+        segment = snap(length / count)
+        if abs(segment * count - length) > 0.002 * length:
+            sys.exit(f"{name}: {count} segments of {segment} miss l={length}")
+        pitch = width + RES_GAP
+        centres = [x + width / 2 + i * pitch for i in range(count + 2)]
+        y_top = y_body + segment
+        top = max(top, y_top + HEAD)
+        poly_hi = max(poly_hi, y_top + HEAD)
+        for i, xc in enumerate(centres):
+            box(POLY, xc - width / 2, y_body - HEAD, xc + width / 2, y_top + HEAD)
+            box(RBODY, xc - width / 2, y_body, xc + width / 2, y_top)
+            for y in (y_body - SLOT, y_top):
+                box(LICON, xc - 0.095, y, xc + 0.095, y + SLOT)
+                box(LI, xc - 0.175, y, xc + 0.175, y + SLOT)
+        # series joints, alternately at the top and the bottom
+        for i in range(1, count):
+            y = y_top + SLOT - 0.6 if i % 2 else y_body - SLOT
+            box(LI, centres[i] - 0.175, y, centres[i + 1] + 0.175, y + 0.6)
+        # terminals, then the dummies shorted in met1 and tied to VSS
+        ends = [(first, centres[1]), (last, centres[count])]
+        dummies = [("VSS", centres[0]), ("VSS", centres[-1])]
+        for net, xc in ends + dummies:
+            for y in column(y_body - SLOT + 0.1, y_body - 0.1, 0.36):
+                square(MCON, xc, y, CONTACT)
+            terminals.append((net, xc, y_body - SLOT))
+        for _, xc in dummies:
+            for y in column(y_top + 0.1, y_top + SLOT - 0.1, 0.36):
+                square(MCON, xc, y, CONTACT)
+            box(MET1, xc - 0.15, y_body - SLOT + 0.1, xc + 0.15, y_top + SLOT - 0.1)
+        x = centres[-1] + width / 2 + 1.0
+    x_end = x - 1.0
+    for layer, margin in ((RPM, 0.3), (PSDM, 0.3), (NPC, 0.3)):
+        box(layer, x0 - margin, poly_lo - margin, x_end + margin, poly_hi + margin)
+    return terminals, x_end, top
+
+
+# ---- MIM capacitors -----------------------------------------------------------
+
+def capacitors(x0, y0, y_band_top):
+    """Draws the MIMs in one row from (x0, y0) and their straps down to the
+    band of tracks. Returns (net, x, layer) for each strap."""
+    straps = []
+    x = x0
+    for name, (width, length, top_net, bottom_net) in CAP.items():
+        box(CAPM, x, y0, x + width, y0 + length)
+        box(MET4, x, y0, x + width, y0 + length)
+        box(MET3, x - PLATE, y0 - PLATE, x + width + PLATE, y0 + length + PLATE)
+        step = 2.0
+        for i in range(int((width - 1.0) / step) + 1):
+            for j in range(int((length - 1.0) / step) + 1):
+                via3(x + 0.6 + i * step, y0 + 0.6 + j * step)
+        # bottom plate strap in met3, top plate strap in met4
+        xb = x + 0.5
+        xt = x + width - 0.5
+        box(MET3, xb - 0.3, y_band_top, xb + 0.3, y0)
+        box(MET4, xt - 0.3, y_band_top, xt + 0.3, y0 + 1.0)
+        straps.append((bottom_net, xb, "met3"))
+        straps.append((top_net, xt, "met4"))
+        x += width + 2 * PLATE + 1.5
+    return straps, x
+
+
+# ---- Floor plan ---------------------------------------------------------------
+
+ends = [net for entry in list(RES.values()) + list(CAP.values()) for net in entry[2:]]
+band_nets = list(dict.fromkeys(BAND + ends))
+band_y0 = 1.5
+band = {net: band_y0 + i * PITCH for i, net in enumerate(band_nets)}
+band_top = band_y0 + (len(band_nets) - 1) * PITCH + 1.0
+
+y_body = band_top + HEAD + 0.5
+terminals, bank_right, bank_top = resistor_bank(1.5, y_body)
+reach_left = {"VSS": 0.4}
+for net, xc, y_contact in terminals:
+    stub(xc, y_contact + SLOT - 0.02, band[net])
+    reach_left[net] = min(reach_left.get(net, xc), xc)
+
+straps, caps_right = capacitors(1.5 + PLATE, y_body + 1.0, band[band_nets[-1]] + 0.6)
+for net, xc, kind in straps:
+    y = band[net]
+    if kind == "met4":
+        box(MET4, xc - 0.3, y + 0.4, xc + 0.3, band_top + 0.4)
+        box(MET3, xc - 0.3, y - 0.3, xc + 0.3, y + 1.0)
+        via3(xc, y + 0.7)
+    else:
+        box(MET3, xc - 0.3, y - 0.3, xc + 0.3, band_top + 0.4)
+    via2(xc, y)
+    reach_left[net] = min(reach_left.get(net, xc), xc)
+
+above = [row for row in ROWS if row[1] == "above"]
+left_right = max([bank_right, caps_right] + [1.5 + row_width(row[4]) for row in above])
+for net, y in band.items():
+    add_track(net, y, reach_left[net] - 0.3, left_right)
+
+channel = left_right + 1.5
+spine_x = {net: channel + i * PITCH for i, net in enumerate(SPINES) if net}
+rows_x = channel + len(SPINES) * PITCH + 2.0
+
+y = band_top + 1.0
+right = rows_x
+for name, place, kind, body, islands in ROWS:
+    if place == "column":
+        y, x_hi = mos_row(name, kind, body, islands, rows_x, y)
+        right = max(right, x_hi)
+        y += ROW_GAP
+caps_top = y_body + 1.0 + max(entry[1] for entry in CAP.values()) + PLATE
+y = max(bank_top, caps_top, y) + ROW_GAP
+for name, place, kind, body, islands in above:
+    x0 = left_right - row_width(islands) + TAP_GAP + STRIP
+    y, _ = mos_row(name, kind, body, islands, x0, y)
+    y += ROW_GAP
+top = y - ROW_GAP
+
+# ---- Spines -------------------------------------------------------------------
+
+counts = {}
+for net, *_ in tracks:
+    counts[net] = counts.get(net, 0) + 1
+for net, count in counts.items():
+    if count > 1 and net not in spine_x:
+        sys.exit(f"net {net} has {count} tracks and no spine")
+    if count == 1 and net in spine_x:
+        del spine_x[net]
+
+reach = {}
+for net, y, x0, x1 in tracks:
+    if net in spine_x:
+        x = spine_x[net]
+        x0, x1 = min(x0, x - 0.3), max(x1, x + 0.3)
+        via2(x, y)
+        reach.setdefault(net, []).append(y)
+    box(MET2, x0, y - TRACK / 2, x1, y + TRACK / 2)
+for net, ys in reach.items():
+    x = spine_x[net]
+    box(MET3, x - SPINE / 2, min(ys) - 0.3, x + SPINE / 2, max(ys) + 0.3)
+
+# ---- Substrate guard ----------------------------------------------------------
+# A p-tap ring in li and met1 around the whole core, tied to the VSS band track.
+
+ring = (0.0, -0.5, right + 1.0, top + 1.0)
+x0, y0, x1, y1 = ring
+for a, b in (((x0, y0), (x1, y0 + 0.29)), ((x0, y1 - 0.29), (x1, y1)),
+             ((x0, y0), (x0 + 0.29, y1)), ((x1 - 0.29, y0), (x1, y1))):
+    box(TAP, a[0], a[1], b[0], b[1])
+    box(PSDM, a[0] - IMPLANT, a[1] - IMPLANT, b[0] + IMPLANT, b[1] + IMPLANT)
+    box(LI, a[0], a[1], b[0], b[1])
+    box(MET1, a[0], a[1], b[0], b[1])
+for x in [x0 + 0.5 + i * 2.0 for i in range(int((x1 - x0 - 1.0) / 2.0) + 1)]:
+    for yc in (y0 + 0.145, y1 - 0.145):
+        square(LICON, x, yc, CONTACT)
+        square(MCON, x, yc, CONTACT)
+for y in [y0 + 0.5 + i * 2.0 for i in range(int((y1 - y0 - 1.0) / 2.0) + 1)]:
+    for xc in (x0 + 0.145, x1 - 0.145):
+        square(LICON, xc, y, CONTACT)
+        square(MCON, xc, y, CONTACT)
+# ring around the first band track, closed on the outer ring
+first = band_nets[0]
+xs_first = [t[2:] for t in tracks if t[0] == first and abs(t[1] - band[first]) < 1e-6][0]
+g0, g1 = xs_first[0] - 0.6 - STRIP, xs_first[1] + 0.6
+g_top = band[first] + TRACK / 2 + 0.2
+for a, b in (((g0, y0), (g0 + STRIP, g_top + STRIP)), ((g1, y0), (g1 + STRIP, g_top + STRIP)),
+             ((g0, g_top), (g1 + STRIP, g_top + STRIP))):
+    box(TAP, a[0], a[1], b[0], b[1])
+    box(PSDM, a[0] - IMPLANT, a[1] - IMPLANT, b[0] + IMPLANT, b[1] + IMPLANT)
+    box(LI, a[0], a[1], b[0], b[1])
+for xc in column(g0 + 0.3, g1 + STRIP - 0.3, 1.0):
+    square(LICON, xc, g_top + STRIP / 2, CONTACT)
+for xc in (g0 + STRIP / 2, g1 + STRIP / 2):
+    for yc in column(y0 + STRIP + 0.3, g_top - 0.1, 0.5):
+        square(LICON, xc, yc, CONTACT)
+
+# outer ring onto the VSS band track
+box(MET1, 0.5, y0, 0.8, band["VSS"] + 0.16)
+via1(0.65, band["VSS"])
+
+# ---- Ports --------------------------------------------------------------------
+
+for net in PORTS:
+    if net in reach:
+        label(MET3, net, spine_x[net], (min(reach[net]) + max(reach[net])) / 2)
+    else:
+        candidates = [t for t in tracks if t[0] == net]
+        if not candidates:
+            sys.exit(f"port {net} has no metal")
+        _, y, x0, x1 = candidates[0]
+        label(MET2, net, x1 - 0.2 if x1 < channel else x0 + 0.2, y)
+
+# ---- Output -------------------------------------------------------------------
+
+library = gdstk.Library("sustz_core", unit=1e-6, precision=1e-9)
+library.add(cell)
+out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/sustz_core.gds"
+library.write_gds(out)
+x_min, y_min = cell.bounding_box()[0]
+x_max, y_max = cell.bounding_box()[1]
+print(f"{out}: {x_max - x_min:.1f} x {y_max - y_min:.1f} um")
