@@ -55,17 +55,37 @@ xpl3   pd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 xpl4   pd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpl5   pd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* ---- Replicas of MG and one sink unit at the core's operating point -----------
+* The extracted core has renumbered devices, so gm and gds are read from bench
+* copies whose gate and drain are held at the DC levels of the core's nodes.
+* Each copy draws its own mismatch, about 1 % of gm for the copy of MG.
+
+bga    gacopy 0      v = v(xcore.a)
+rga    gacopy ga     1g
+cga    ga     0      1
+bgb    gbcopy 0      v = v(xcore.b)
+lgb    gbcopy gb     1e9
+cgb    gb     0      1
+xrepg  gb ga 0 0 sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+
+bgn    gncopy 0      v = v(xcore.vbn)
+rgn    gncopy gn     1g
+cgn    gn     0      1
+bgg    ggcopy 0      v = v(xcore.g)
+lgg    ggcopy gg     1e9
+cgg    gg     0      1
+xreps  gg gn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 .control
 ac lin 1 10 10
-let gm_g = @m.xcore.xmg.msky130_fd_pr__nfet_01v8[gm]
-let gds_g = @m.xcore.xmg.msky130_fd_pr__nfet_01v8[gds]
-let gds_sink = 5 * @m.xcore.xmk_1.msky130_fd_pr__nfet_01v8[gds]
-let b_v = @m.xcore.xmg.msky130_fd_pr__nfet_01v8[vds]
+let gm_g = @m.xrepg.msky130_fd_pr__nfet_01v8[gm]
+let gds_g = @m.xrepg.msky130_fd_pr__nfet_01v8[gds]
+let gds_sink = 5 * @m.xreps.msky130_fd_pr__nfet_01v8[gds]
 let gb_ns = -real(gm_g * v(xcore.a) / v(xcore.b)) / 1n
 let gb_plain_ns = (real(gds_g) + abs(real(i(vplain)))) / 1n
-let sink_ratio = gds_sink / gds_g
+let sink_ratio = real(gds_sink / gds_g)
 let dc_gain_db = db(v(xcore.b) / v(xcore.a))
-print gb_ns gb_plain_ns sink_ratio dc_gain_db b_v
+print gb_ns gb_plain_ns sink_ratio dc_gain_db
 rusage time
 .endc
 
