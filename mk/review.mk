@@ -13,12 +13,14 @@ CROSSINGS       := sf_nom_0_1.62 sf_nom_70_1.62 fs_nom_0_1.62 fs_nom_70_1.62 \
 .PHONY: review crossings
 
 # ---- Design-review runs at the five corners --------------------------------------
+# levels and iphsweep read device currents and margins, which the extraction
+# renumbers, so they run on the schematic. Every other bench reads the extraction.
 
 review: rtl
 	@mkdir -p $(REVIEW_DIR)
 	@set -e; for corner in $(REVIEW_CORNERS); do \
 	  for bench in levels iphsweep; do \
-	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner > $(REVIEW_DIR)/$$bench.$$corner.txt; \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --schematic > $(REVIEW_DIR)/$$bench.$$corner.txt; \
 	  done; \
 	done
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --at iphdc=1u > $(REVIEW_DIR)/loop_1u.tt.txt
@@ -32,7 +34,8 @@ review: rtl
 crossings: rtl
 	@mkdir -p $(REVIEW_DIR)/crossings
 	@set -e; for bench in $(REVIEW_BENCHES); do \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 > /dev/null; \
+	  view=; [ $$bench = levels ] && view=--schematic; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 $$view > /dev/null; \
 	  run=$$(ls -d build/signoff/sustz.sim.$$bench/spec/$$bench/tt*/ | head -1); \
 	  for case in $(CROSSINGS); do \
 	    set -- $$(echo $$case | tr '_' ' '); \
