@@ -7,7 +7,7 @@ CONFIG  := signoff/sustz.toml
 
 .PHONY: all channel signoff clean
 
-all: rtl gmid
+all: rtl gmid layout
 
 include mk/python.mk
 include mk/rtl.mk
