@@ -4,18 +4,21 @@
 
 .include sustz_bias.sp
 .include sustz_core.sp
+.include sustz_clamp.sp
 .include sustz_injector.sp
 .include sustz_sequencer.sp
 
 .subckt sustz_channel VDD VSS IN OUT IREF_TEST TEST_EN CLK RST_N VALID
 
-xbias  VDD VSS IBIAS                                     sustz_bias
+xbias  VDD VSS IBIAS ICLAMP                              sustz_bias
 xcore  VDD VSS IN IN OUT IBIAS                           sustz_core
+xclamp VDD VSS IN OUT ICLAMP                             sustz_clamp
 xinj   VDD VSS IN IREF_TEST TEST_EN INJ_EN INJ_ON        sustz_injector
 xseq   VDD VSS CLK RST_N TEST_EN INJ_EN INJ_ON VALID     sustz_sequencer
 
 * ---- Estimated wire loads ------------------------------------------------------
 
-cw_ibias IBIAS VSS 10f
+cw_ibias  IBIAS  VSS 10f
+cw_iclamp ICLAMP VSS 10f
 
 .ends sustz_channel

@@ -1,0 +1,45 @@
+* ------------------------------------------------------------------------------
+* sustz_clamp.sp    input overload clamp with output hold
+* ------------------------------------------------------------------------------
+* Units of w, l, pd and ps are um, ad and as um2 (the kit sets scale=1u).
+
+.subckt sustz_clamp VDD VSS IN OUT ICLAMP
+
+* ---- Replica current -----------------------------------------------------------
+
+xmpm   ICLAMP ICLAMP VDD VDD sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ mirror diode, 0.1 uA from the bias
+xmps   VR     ICLAMP VDD VDD sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 0.1 uA into the replica stack
+xmpl   D      ICLAMP VDD VDD sky130_fd_pr__pfet_01v8 w=1  l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ sense load, 25 nA
+
+* ---- Replica of the input stack ------------------------------------------------
+* MF and MG run at a tenth of their core current density, so the replica of
+* IN sits about 2 nUT ln(10) below the dark level of IN at every corner.
+
+xmgr   AR     AR     VSS  VSS sky130_fd_pr__nfet_01v8 w=16 l=2    ad=4.64  as=4.64  pd=32.58 ps=32.58  $ MG density / 10
+xmfr   INR    INR    AR   VSS sky130_fd_pr__nfet_01v8 w=40 l=2    ad=11.6  as=11.6  pd=80.6  ps=80.6   $ MF density / 10, body at VSS as MF
+xmdr_1 VR     VR     INR  VSS sky130_fd_pr__nfet_01v8 w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ clamp diode, 4 units at 25 nA each
+xmdr_2 VR     VR     INR  VSS sky130_fd_pr__nfet_01v8 w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmdr_3 VR     VR     INR  VSS sky130_fd_pr__nfet_01v8 w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmdr_4 VR     VR     INR  VSS sky130_fd_pr__nfet_01v8 w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* ---- Gate filter ---------------------------------------------------------------
+
+xrc    VR     VC     VSS     sky130_fd_pr__res_high_po w=0.35 l=500                                   $ 0.5 MOhm
+xcc    VC     VSS            sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                      $ 1 pF, corner 0.3 MHz, holds VC on the input edge
+
+* ---- Clamp ---------------------------------------------------------------------
+
+xmci_1 VDD    VC     IN   VSS sky130_fd_pr__nfet_01v8 w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2 units, carries the overload current
+xmci_2 VDD    VC     IN   VSS sky130_fd_pr__nfet_01v8 w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* ---- Output hold ---------------------------------------------------------------
+* Above the source current of S the output stage holds OUT only at IN plus
+* I(S) Rf, which is below the top of the linear range once IN has fallen.
+* The sense unit pulls D down as soon as the clamp conducts, and MPO then
+* drives OUT to its top.
+
+xmcs   D      VC     IN   VSS sky130_fd_pr__nfet_01v8 w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ sense, one clamp unit
+xmpo_1 OUT    D      VDD  VDD sky130_fd_pr__pfet_01v8 w=4  l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 2 units, short L, 6 uA at Vsg 0.87 V at ss_cold
+xmpo_2 OUT    D      VDD  VDD sky130_fd_pr__pfet_01v8 w=4  l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+.ends sustz_clamp
