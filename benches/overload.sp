@@ -16,12 +16,12 @@ iph    in     0      pwl(0 0 0.5u 0 10.5u 5u 10.51u 0 13.5u 0 13.51u 20u 17.5u 2
 
 .control
 save v(out) v(in) v(xdut.xclamp.vc) v(xdut.xclamp.d)
-+ @m.xdut.xclamp.xmci_1.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xclamp.xmci_2.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xclamp.xmcs.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xclamp.xmci.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xclamp.xmcs_1.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xclamp.xmcs_2.msky130_fd_pr__nfet_01v8[id]
 tran 5n 19.7u
 
-let clamp_a = @m.xdut.xclamp.xmci_1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xclamp.xmci_2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xclamp.xmcs.msky130_fd_pr__nfet_01v8[id]
+let clamp_a = @m.xdut.xclamp.xmci.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xclamp.xmcs_1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xclamp.xmcs_2.msky130_fd_pr__nfet_01v8[id]
 let iph_a = (time - 0.5u) * 0.5
 let iph_a = iph_a * (iph_a > 0) * (time < 10.5u)
 set wr_singlescale

@@ -9,7 +9,6 @@
 
 xmpm   ICLAMP ICLAMP VDD VDD sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ mirror diode, 0.1 uA from the bias
 xmps   VR     ICLAMP VDD VDD sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 0.1 uA into the replica stack
-xmpl   D      ICLAMP VDD VDD sky130_fd_pr__pfet_01v8 w=1  l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ sense load, 25 nA
 
 * ---- Replica of the input stack ------------------------------------------------
 * MF and MG run at a tenth of their core current density, so the replica of
@@ -27,19 +26,29 @@ xmdr_4 VR     VR     INR  VSS sky130_fd_pr__nfet_01v8 w=2  l=0.5  ad=0.58  as=0.
 xrc    VR     VC     VSS     sky130_fd_pr__res_high_po w=0.35 l=500                                   $ 0.5 MOhm
 xcc    VC     VSS            sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                      $ 1 pF, corner 0.3 MHz, holds VC on the input edge
 
-* ---- Clamp ---------------------------------------------------------------------
+* ---- Clamp and sense ------------------------------------------------------------
+* Three clamp units share VC and IN. Two of them draw their current through
+* the hold diode at D, which must stay above IN at ss_cold, so it is short.
 
-xmci_1 VDD    VC     IN   VSS sky130_fd_pr__nfet_01v8 w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2 units, carries the overload current
-xmci_2 VDD    VC     IN   VSS sky130_fd_pr__nfet_01v8 w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmci   VDD    VC     IN   VSS sky130_fd_pr__nfet_01v8 w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ clamp unit, drain on VDD
+xmcs_1 D      VC     IN   VSS sky130_fd_pr__nfet_01v8 w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ sense, 2 clamp units
+xmcs_2 D      VC     IN   VSS sky130_fd_pr__nfet_01v8 w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * ---- Output hold ---------------------------------------------------------------
 * Above the source current of S the output stage holds OUT only at IN plus
 * I(S) Rf, which is below the top of the linear range once IN has fallen.
-* The sense unit pulls D down as soon as the clamp conducts, and MPO then
-* drives OUT to its top.
+* The hold mirrors the sense current into OUT at 8:1. The mirror stays a
+* low-impedance node, because a current-source load at D made the hold loop
+* oscillate at about 3 MHz.
 
-xmcs   D      VC     IN   VSS sky130_fd_pr__nfet_01v8 w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ sense, one clamp unit
-xmpo_1 OUT    D      VDD  VDD sky130_fd_pr__pfet_01v8 w=4  l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 2 units, short L, 6 uA at Vsg 0.87 V at ss_cold
+xmpd   D      D      VDD  VDD sky130_fd_pr__pfet_01v8 w=4  l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ hold diode, one unit
+xmpo_1 OUT    D      VDD  VDD sky130_fd_pr__pfet_01v8 w=4  l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ hold, 8 units
 xmpo_2 OUT    D      VDD  VDD sky130_fd_pr__pfet_01v8 w=4  l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmpo_3 OUT    D      VDD  VDD sky130_fd_pr__pfet_01v8 w=4  l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmpo_4 OUT    D      VDD  VDD sky130_fd_pr__pfet_01v8 w=4  l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmpo_5 OUT    D      VDD  VDD sky130_fd_pr__pfet_01v8 w=4  l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmpo_6 OUT    D      VDD  VDD sky130_fd_pr__pfet_01v8 w=4  l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmpo_7 OUT    D      VDD  VDD sky130_fd_pr__pfet_01v8 w=4  l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmpo_8 OUT    D      VDD  VDD sky130_fd_pr__pfet_01v8 w=4  l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 .ends sustz_clamp

@@ -24,6 +24,10 @@ BIAS_RAMPS     := 2u 1m
 BIAS_LEAKS     := tt_nom_27_1.80_1m_10n ss_high_0_1.62_1m_10n ss_high_0_1.62_2u_10n \
                   ff_low_70_1.98_1m_10n
 
+# Start-up runs with the model check of ngspice on, which the other runs and
+# signoff turn off. A bin that the check rejects fails here.
+BIAS_MODCHECK  := ss_high_0_1.62_2u ss_high_70_1.62_2u
+
 bias_word = $(word $(2),$(subst _, ,$(1)))
 bias_startup_runs = $(foreach case,$(1),$(foreach ramp,$(BIAS_RAMPS),$(BIAS_WORK)/startup/$(case)_$(ramp)/result.txt))
 bias_op_runs = $(foreach case,$(1),$(BIAS_WORK)/op/$(case)/result.txt)
@@ -31,8 +35,9 @@ bias_op_runs = $(foreach case,$(1),$(BIAS_WORK)/op/$(case)/result.txt)
 BIAS_CORNER_RESULTS   := $(call bias_op_runs,$(BIAS_CORNERS)) $(call bias_startup_runs,$(BIAS_CORNERS))
 BIAS_CROSSING_RESULTS := $(call bias_op_runs,$(BIAS_CROSSINGS)) $(call bias_startup_runs,$(BIAS_CROSSINGS))
 BIAS_LEAK_RESULTS     := $(foreach case,$(BIAS_LEAKS),$(BIAS_WORK)/startup/$(case)/result.txt)
+BIAS_MODCHECK_RESULTS := $(foreach case,$(BIAS_MODCHECK),$(BIAS_WORK)/modcheck/$(case)/result.txt)
 
-.PHONY: bias-check bias-corners bias-crossings bias-leaks
+.PHONY: bias-check bias-corners bias-crossings bias-leaks bias-modcheck
 
 bias-check: bias-corners bias-crossings bias-leaks
 
@@ -45,6 +50,9 @@ bias-crossings: $(BIAS_CROSSING_RESULTS)
 bias-leaks: $(BIAS_LEAK_RESULTS)
 	@cat $^
 
+bias-modcheck: $(BIAS_MODCHECK_RESULTS)
+	@cat $^
+
 # ---- Model headers ------------------------------------------------------------
 $(BIAS_WORK)/headers/%.spice: $(BIAS_HEADER)
 	@mkdir -p $(@D)
@@ -53,7 +61,7 @@ $(BIAS_WORK)/headers/%.spice: $(BIAS_HEADER)
 
 # ---- One ngspice run ------------------------------------------------------------
 # $(1) deck, $(2) case with optional ramp and leak as fifth and sixth field. A ramp of 2 us is
-# followed by 30 us, and a ramp of 1 ms by 0.2 ms.
+# followed by 30 us, and a ramp of 1 ms by 0.2 ms. $(3) set keeps the model check on.
 define bias_run
 	@mkdir -p $(@D)
 	@rm -f $@
@@ -64,9 +72,11 @@ define bias_run
 	  echo ".param ileak=$(or $(call bias_word,$(2),6),0)"; \
 	  echo ".param tstop={tramp < 1e-4 ? tramp + 30u : tramp + 200u}"; \
 	} > $(@D)/bias_run.spice
-	@printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > $(@D)/.spiceinit
-	@cd $(@D) && /usr/bin/time -o cpu.txt -f '%U %S' ngspice -b $(abspath $(1)) > ngspice.log 2>&1 \
-	  || { tail -20 ngspice.log; echo "$(notdir $(1)) $(2) FAILED"; exit 1; }
+	@printf 'set ngbehavior=hsa\n$(if $(3),,set ng_nomodcheck\n)set num_threads=1\n' > $(@D)/.spiceinit
+	@cd $(@D) && env -u SPICE_USERINIT_DIR /usr/bin/time -o cpu.txt -f '%U %S' ngspice -b $(abspath $(1)) > ngspice.log 2>&1 \
+	  || { tail -20 ngspice.log; grep -B1 -A2 'Fatal' ngspice.log && echo "$(notdir $(1)) $(2) FAILED, a model was rejected"; \
+	       echo "$(notdir $(1)) $(2) FAILED"; exit 1; }
+	@! grep -B1 -A2 'Fatal' $(@D)/ngspice.log || { echo "$(notdir $(1)) $(2) FAILED, a model was rejected"; exit 1; }
 	@awk -v run="$(notdir $(basename $(1))) $(2)" \
 	  '$$1 == "result" { line = line sprintf(" %s=%s", $$2, $$3) } \
 	   END { if (line == "") exit 1; getline cpu < "$(@D)/cpu.txt"; split(cpu, t, " "); \
@@ -82,3 +92,7 @@ $(BIAS_WORK)/startup/%/result.txt: benches/blocks/bias_startup.sp circuits/sustz
 $(BIAS_WORK)/op/%/result.txt: benches/blocks/bias_op.sp circuits/sustz_bias.sp \
     $(BIAS_WORK)/headers/$$(call bias_word,$$*,1)_$$(call bias_word,$$*,2).spice
 	$(call bias_run,benches/blocks/bias_op.sp,$*)
+
+$(BIAS_WORK)/modcheck/%/result.txt: benches/blocks/bias_startup.sp circuits/sustz_bias.sp \
+    $(BIAS_WORK)/headers/$$(call bias_word,$$*,1)_$$(call bias_word,$$*,2).spice
+	$(call bias_run,benches/blocks/bias_startup.sp,$*,modcheck)

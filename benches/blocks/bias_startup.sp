@@ -27,7 +27,7 @@ Ileak xdut.xbias.vn 0 {ileak}
 .save v(vdd) i(vdd) v(xdut.ibias)
 .save @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xbias.xmsph.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xbias.xmspp.msky130_fd_pr__pfet_01v8[id]
 
 .control
 set num_threads=1
@@ -40,7 +40,7 @@ tran $&tstep $&tstop uic
 let branch = @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 let core = 2 * branch
 let ibias = @m.xdut.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
-let startup = abs(@m.xdut.xbias.xmsph.msky130_fd_pr__pfet_01v8[id])
+let startup = abs(@m.xdut.xbias.xmspp.msky130_fd_pr__pfet_01v8[id])
 let supply = -i(vdd)
 * A missing vector leaves present at 0, so the check fails.
 let present = 0
