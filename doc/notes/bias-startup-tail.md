@@ -13,3 +13,5 @@ Tying the chain gates to VSS instead removed the tail but made the start-up bran
 ## Fix
 
 The chain was cut to eight devices. The start-up branch now draws 12 nA at tt and at most 37 nA (ff transistors, high passives, 1.98 V, 70 C), and the 2 us ramp settles within 1 % by 9.6 us after power-up at the worst case met (ss transistors, high passives, 1.62 V, 70 C). The runs are the bias_startup cases of `make bias-check`.
+
+The chain was later re-sized to sixteen devices of L 10 um with the same total length, because the bin at L 20 um fails the model check at ss (note "Start-up pull-up in a rejected model bin").

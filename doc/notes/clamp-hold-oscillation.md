@@ -10,4 +10,4 @@ Between the source current of S and full overload the hold is a feedback loop fr
 
 ## Fix
 
-D is now a diode-connected PMOS unit and the hold is an 8:1 mirror of it, so the loop gain stays near 5 and D is a fast node. The sense current is two of the three clamp units. On the same ramp OUT now reverses its slope once (the dip above the source current of S) and then rises steadily, and OUT moves by less than 1 mV during the 20 uA pulse at tt, ss_cold and ff_hot (overload bench).
+D is now a diode-connected PMOS unit and the hold is an 8:1 mirror of it, so the loop gain stays near 5 and D is a fast node. The sense current is two of the three clamp units. On the same ramp OUT now falls once after its peak (the dip above the source current of S) and then rises steadily, and OUT moves by less than 1 mV during the 20 uA pulse at tt, ss_cold and ff_hot (overload bench).
