@@ -15,7 +15,7 @@
 iph    in     0      pwl(0 0 0.5u 0 10.5u 5u 10.51u 0 13.5u 0 13.51u 20u 17.5u 20u 17.51u 0)
 
 .control
-save v(out) v(in) v(xdut.xclamp.vc) v(xdut.xclamp.d)
+save v(out) v(in) v(xdut.xclamp.vc) v(xdut.xclamp.d) v(xdut.xclamp.inr)
 + @m.xdut.xclamp.xmci.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xclamp.xmcs_1.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xclamp.xmcs_2.msky130_fd_pr__nfet_01v8[id]
@@ -30,6 +30,8 @@ wrdata overload.txt v(out) v(in) clamp_a v(xdut.xclamp.vc) v(xdut.xclamp.d)
 
 * ---- Top of the linear range ---------------------------------------------------
 meas tran out_dark find v(out) at=0.45u
+meas tran in_dark find v(in) at=0.45u
+meas tran in_replica find v(xdut.xclamp.inr) at=0.45u
 meas tran out_lo find v(out) at=1.5u
 meas tran out_hi find v(out) at=2.5u
 let slope = (out_hi - out_lo) / 500n
@@ -44,7 +46,8 @@ meas tran ramp_least min v(out) from=t_top to=10.5u
 let linear_range_ua = (t_top - 0.5u) * 0.5 / 1u
 let clamp_leak_na = leak_top / 1n
 let ramp_dip_mv = (ramp_least - out_top) / 1m
-print out_dark linear_range_ua out_top in_top clamp_leak_na ramp_dip_mv
+let clamp_offset_mv = (in_dark - in_replica) / 1m
+print out_dark linear_range_ua out_top in_top clamp_leak_na clamp_offset_mv ramp_dip_mv
 
 * ---- Pulse and recovery ---------------------------------------------------------
 meas tran out_dark_pulse find v(out) at=13.45u

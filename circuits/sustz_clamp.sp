@@ -11,11 +11,13 @@ xmpm   ICLAMP ICLAMP VDD VDD sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.1
 xmps   VR     ICLAMP VDD VDD sky130_fd_pr__pfet_01v8 w=4  l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 0.1 uA into the replica stack
 
 * ---- Replica of the input stack ------------------------------------------------
-* MF and MG run at a tenth of their core current density, so the replica of
-* IN sits about 2 nUT ln(10) below the dark level of IN at every corner.
+* MF and MG run at an eighth of their core current density, so the replica
+* of IN sits about 2 nUT ln(8) below the dark level of IN. At 1.62 V the
+* stack runs out of headroom under XMPS and the offset grows, which only
+* keeps the clamp further off.
 
-xmgr   AR     AR     VSS  VSS sky130_fd_pr__nfet_01v8 w=16 l=2    ad=4.64  as=4.64  pd=32.58 ps=32.58  $ MG density / 10
-xmfr   INR    INR    AR   VSS sky130_fd_pr__nfet_01v8 w=40 l=2    ad=11.6  as=11.6  pd=80.6  ps=80.6   $ MF density / 10, body at VSS as MF
+xmgr   AR     AR     VSS  VSS sky130_fd_pr__nfet_01v8 w=12 l=2    ad=3.48  as=3.48  pd=24.58 ps=24.58  $ MG density / 7.5
+xmfr   INR    INR    AR   VSS sky130_fd_pr__nfet_01v8 w=32 l=2    ad=9.28  as=9.28  pd=64.58 ps=64.58  $ MF density / 8, body at VSS as MF
 xmdr_1 VR     VR     INR  VSS sky130_fd_pr__nfet_01v8 w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ clamp diode, 4 units at 25 nA each
 xmdr_2 VR     VR     INR  VSS sky130_fd_pr__nfet_01v8 w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmdr_3 VR     VR     INR  VSS sky130_fd_pr__nfet_01v8 w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58

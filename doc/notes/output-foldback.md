@@ -12,22 +12,24 @@ A clamp that only holds IN does not restore the output. OUT then sits at IN plus
 
 ## Fix
 
-The channel now contains sustz_clamp. An NMOS follower from VDD supplies IN, with its gate on a filtered replica of the MF and MG stack plus a diode of four clamp units. The replica runs at a tenth of the current density of MF and MG, so the clamp sits about 2 nUT ln(10) below conduction at the dark level of IN. Two of the three clamp units draw their current through a PMOS diode, which is mirrored 8:1 into OUT, so OUT is driven to its top once the clamp conducts. The replica takes 0.1 uA from a new output of sustz_bias and adds 0.3 uW at tt (power bench, 21.83 to 22.14 uW).
+The channel now contains sustz_clamp. An NMOS follower from VDD supplies IN, with its gate on a filtered replica of the MF and MG stack plus a diode of four clamp units. The replica runs at about an eighth of the current density of MF and MG, so the clamp sits about 2 nUT ln(8) below conduction at the dark level of IN. Two of the three clamp units draw their current through a PMOS diode, which is mirrored 8:1 into OUT, so OUT is driven to its top once the clamp conducts. The replica takes 0.1 uA from a new output of sustz_bias and adds 0.3 uW at tt (power bench, 21.83 to 22.14 uW).
 
-The overload bench gave the following figures at the five corners. OUT at the top of the linear range is the highest OUT on a 0.5 uA/us ramp before IN falls 100 mV below dark, and the leakage is the clamp current at the 1 % compression point of that ramp.
+The overload bench gave the following figures at the five corners. OUT at the top of the linear range is the highest OUT on a 0.5 uA/us ramp before IN falls 100 mV below dark. The leakage is the clamp current at the 1 % compression point of that ramp, and the offset is the dark level of IN less the replica of IN.
 
-| Corner  | OUT at top (V) | Least OUT in pulse (V) | monotonic_mv | recovery_mv | Leakage (nA) | Ramp dip (mV) |
-|---------|----------------|------------------------|--------------|-------------|--------------|---------------|
-| tt      | 1.680          | 1.788                  | 107.5        | 0.001       | 0.061        | -196          |
-| ss_cold | 1.566          | 1.611                  | 44.8         | 0.034       | 0.002        | -154          |
-| ss_hot  | 1.553          | 1.613                  | 59.4         | 0.031       | 0.055        | -89           |
-| ff_cold | 1.713          | 1.951                  | 238.8        | 0.018       | 0.082        | -205          |
-| ff_hot  | 1.733          | 1.960                  | 226.9        | 0.031       | 0.177        | -198          |
+| Corner  | OUT at top (V) | Least OUT in pulse (V) | monotonic_mv | recovery_mv | Leakage (nA) | Offset (mV) | Ramp dip (mV) |
+|---------|----------------|------------------------|--------------|-------------|--------------|-------------|---------------|
+| tt      | 1.680          | 1.788                  | 107.8        | 0.000       | 0.131        | 194         | -172          |
+| ss_cold | 1.566          | 1.611                  | 44.7         | 0.035       | 0.002        | 249         | -151          |
+| ss_hot  | 1.553          | 1.613                  | 59.6         | 0.028       | 0.118        | 219         | -70           |
+| ff_cold | 1.713          | 1.952                  | 239.6        | 0.019       | 0.175        | 175         | -182          |
+| ff_hot  | 1.733          | 1.960                  | 227.2        | 0.030       | 0.382        | 201         | -173          |
 
-The same deck was rerun by hand at the crossings of the review (sf and fs at 0 C and 70 C, ff and ss with the opposite passives, ff at 70 C and 1.62 V). The highest leakage was 0.15 nA (ff transistors, high passives, 70 C, 1.98 V), and the smallest monotonic_mv was 36.8 mV (fs transistors, 0 C, 1.62 V).
+At 1.62 V the replica stack runs out of headroom under its PMOS source, so the offset rises above 200 mV at the slow corners, which keeps the clamp further off. A replica at a tenth of the core density gave offsets of 196 to 257 mV and at most 0.18 nA of leakage, and one at a sixth gave 157 to 242 mV with 0.75 nA at ff_hot, too close to the 1 nA limit.
+
+The same deck was rerun by hand at the crossings of the review (sf and fs at 0 C and 70 C, ff and ss with the opposite passives, ff at 70 C and 1.62 V). The highest leakage was 0.32 nA (ff transistors, high passives, 70 C, 1.98 V), the offset stayed between 172 and 283 mV, and the smallest monotonic_mv was 36.8 mV (fs transistors, 0 C, 1.62 V).
 
 The iphsweep bench gave the same linear range before and after the clamp: 2.85 uA at tt, 1.68 uA at ss_cold and 2.16 uA at ss_hot, and no 1 % compression up to 3.1 uA at ff_cold and ff_hot. The clamp and the hold load OUT with eight small drains, which lowers the phase margin at ff_cold from 55.0 to 54.5 deg (loop bench) and leaves the peaking at ff_hot at 0.57 dB (ac bench).
 
 ## Open
 
-The quasi-static transfer is still not monotonic just above the source current of S. On the ramp, OUT falls by up to 205 mV (ramp dip, ff_cold) while IN moves down to the conduction level of the clamp, and regains the top level about 2 uA further on (4.9 uA at tt, 4.5 uA at ss_cold). The 20 uA pulse is past that region. A hold that acts closer to the dark level trades directly against the 1 nA leakage limit at 70 C.
+The quasi-static transfer is still not monotonic just above the source current of S. On the ramp, OUT falls by up to 182 mV (ramp dip, ff_cold) while IN moves down to the conduction level of the clamp, and regains the top level about 2 uA further on. The 20 uA pulse is past that region. A hold that acts closer to the dark level trades directly against the 1 nA leakage limit at 70 C.
