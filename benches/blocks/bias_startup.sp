@@ -11,8 +11,9 @@
 
 * ---- Bias with its core load ----------------------------------------------------
 .subckt bias_channel VDD VSS
-xbias VDD VSS IBIAS sustz_bias
+xbias VDD VSS IBIAS ICLAMP sustz_bias
 XMLOAD IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ core VBP diode
+XMLOADC ICLAMP ICLAMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ clamp mirror diode
 .ends bias_channel
 
 Vdd vdd 0 PWL(0 0 {tramp} {vsupply})
@@ -26,7 +27,7 @@ Ileak xdut.xbias.vn 0 {ileak}
 .save v(vdd) i(vdd) v(xdut.ibias)
 .save @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xbias.xmsph.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xbias.xmspp.msky130_fd_pr__pfet_01v8[id]
 
 .control
 set num_threads=1
@@ -39,7 +40,7 @@ tran $&tstep $&tstop uic
 let branch = @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 let core = 2 * branch
 let ibias = @m.xdut.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
-let startup = abs(@m.xdut.xbias.xmsph.msky130_fd_pr__pfet_01v8[id])
+let startup = abs(@m.xdut.xbias.xmspp.msky130_fd_pr__pfet_01v8[id])
 let supply = -i(vdd)
 * A missing vector leaves present at 0, so the check fails.
 let present = 0
