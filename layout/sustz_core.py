@@ -13,24 +13,30 @@ import gdstk
 # Sizes and connections follow circuits/sustz_core.sp. A MOS entry is w and l
 # of one unit, the unit count, the finger width and the drain, gate and source
 # nets. Each unit pair of fingers is drawn around its own centre strip, so the
-# fingers of a device (w * units / finger) must come out even. The mirror units
-# are drawn as 2 um finger pairs, because their odd unit counts cannot share
-# drain strips at full width.
+# fingers of a device (w * units / finger) must come out even, except for a
+# device of one finger alone in its island. The mirror units are drawn as 2 um
+# finger pairs, because their odd unit counts cannot share drain strips at full
+# width. The sink and the VBN diode are drawn at their own finger widths to
+# keep the sink row short.
 
 MOS = {
-    #         w     l     units  finger  drain    gate     source
-    "xmf":  (40,   2,    1,     5,      "VDD",   "IN",    "A"),
-    "xmg":  (40,   2,    1,     5,      "B",     "A",     "VSS"),
-    "xml":  (40,   1,    1,     5,      "B",     "G",     "Y"),
-    "xmd":  (40,   1,    1,     5,      "G",     "G",     "Y"),
-    "xm3":  (10,   1,    1,     5,      "VSS",   "B",     "Y"),
-    "xm4":  (4,    2,    12,    2,      "Y",     "VBP",   "VDD"),
-    "xmpb": (4,    2,    1,     2,      "IBIAS", "IBIAS", "VDD"),
-    "xmpn": (4,    2,    1,     2,      "VBND",  "VBP",   "VDD"),
-    "xmss": (4,    2,    6,     2,      "OUT",   "VBP",   "VDD"),
-    "xmnb": (4,    8,    1,     2,      "VBND",  "VBND",  "VSS"),
-    "xmk":  (4,    8,    5,     2,      "G",     "VBN",   "VSS"),
-    "xms":  (60,   0.3,  1,     6,      "VSS",   "B",     "OUT"),
+    #          w     l     units  finger  drain    gate     source
+    "xmf":   (40,   2,    1,     5,      "VDD",   "IN",    "A"),
+    "xmg":   (40,   2,    1,     5,      "B",     "A",     "VSS"),
+    "xml":   (30,   0.2,  1,     5,      "B",     "G",     "Y"),
+    "xmd":   (30,   0.2,  1,     5,      "G",     "G",     "Y"),
+    "xm3":   (20,   0.2,  1,     5,      "VSS",   "B",     "Y"),
+    "xm4":   (4,    2,    12,    2,      "Y",     "VBP",   "VDD"),
+    "xmpb":  (4,    2,    1,     2,      "IBIAS", "IBIAS", "VDD"),
+    "xmpn":  (4,    2,    2,     2,      "VBND",  "VBP",   "VDD"),
+    "xmss":  (4,    2,    6,     2,      "OUT",   "VBP",   "VDD"),
+    "xmnb":  (4,    8,    2,     4,      "VBND",  "VBND",  "VSS"),
+    "xmk":   (4,    8,    5,     10,     "G",     "VBN",   "VSS"),
+    "xms":   (60,   0.2,  1,     6,      "VSS",   "B",     "OUT"),
+    "xmtc":  (0.5,  8,    1,     0.5,    "T",     "VBP",   "VDD"),
+    "xmtip": (0.42, 1,    1,     0.42,   "FAST",  "T",     "VDD"),
+    "xmtin": (0.42, 1,    1,     0.42,   "FAST",  "T",     "VSS"),
+    "xmby":  (0.42, 0.5,  1,     0.42,   "VBND",  "FAST",  "VBN"),
 }
 
 # Resistors are cut into an even number of equal straight segments of at most
@@ -41,7 +47,7 @@ RES = {
     "xrbp": (0.35,  500,   "IBIAS", "VBP"),
     "xr1":  (0.35,  550,   "A",    "VSS"),
     "xrf":  (0.69,  425,   "OUT",  "FB"),
-    "xrc":  (0.35,  220,   "B",    "C"),
+    "xrc":  (0.35,  200,   "B",    "C"),
 }
 SEGMENT = 45
 
@@ -49,9 +55,10 @@ SEGMENT = 45
 CAP = {
     #         w    l    top    bottom
     "xcbn": (45,  45,  "VBN", "VSS"),
+    "xct":  (20,  20,  "T",   "VSS"),
     "xcbp": (20,  20,  "VBP", "VDD"),
     "xcc":  (20,  20,  "C",   "VSS"),
-    "xcf":  (7,   7,   "OUT", "FB"),
+    "xcf":  (8,   8,   "OUT", "FB"),
 }
 
 # ---- Placement ----------------------------------------------------------------
@@ -59,15 +66,15 @@ CAP = {
 # is placed in the column right of the channel or above the passives, where it
 # ends at the channel. An island is one diffusion whose devices share a strip
 # net, with a shorted dummy at each end. The input row is closed by a guard
-# ring.
+# ring. The sink row lies on the load row, so that G stays short.
 
 ROWS = [
     ("input",  "column", "n", "VSS", [["xmf"]]),
     ("gain",   "column", "n", "VSS", [["xmg"]]),
     ("shift",  "column", "p", "OUT", [["xms"]]),
     ("load",   "column", "p", "Y",   [["xml", "xmd", "xm3"]]),
-    ("sink",   "above",  "n", "VSS", [["xmk", "xmnb"]]),
-    ("source", "above",  "p", "VDD", [["xm4", "xmss", "xmpb", "xmpn"]]),
+    ("sink",   "column", "n", "VSS", [["xmk"], ["xmnb"], ["xmtin"], ["xmby"]]),
+    ("source", "above",  "p", "VDD", [["xm4", "xmss", "xmpb", "xmpn"], ["xmtip"], ["xmtc"]]),
 ]
 GUARDED = {"input"}
 
@@ -79,8 +86,8 @@ GUARDED = {"input"}
 # The first band track lies next to the outer guard ring, which closes a ring
 # of its own around it.
 
-SPINES = ["VSS", "A", "IBIAS", "VBP", "VBND", "VBN", "VDD", "Y", "G", "", "B", "", "OUT"]
-BAND = ["FB", "VSS", "A", "IBIAS", "VBP", "VBND", "VBN", "VDD", "C", "B", "OUT"]
+SPINES = ["VSS", "T", "FAST", "A", "IBIAS", "VBP", "VBND", "VBN", "VDD", "Y", "G", "", "B", "", "OUT"]
+BAND = ["FB", "VSS", "T", "A", "IBIAS", "VBP", "VBND", "VBN", "VDD", "C", "B", "OUT"]
 
 # Nets whose tracks lie next to the diffusion of each row, away from the rails.
 NEAR = ["B"]
@@ -126,7 +133,8 @@ HEAD = 2.1             # resistor poly past its body
 SLOT = 2.0             # licon slot in each head
 PLATE = 0.2            # met3 around capm
 ROW_GAP = 1.6          # between the tracks of adjacent rows
-LATCHUP = 28.0         # longest diffusion tapped at its ends only
+LATCHUP = 14.0         # farthest diffusion from an end tap
+DUMMY = 1.0            # longest dummy gate
 
 GRID = 0.005
 
@@ -224,13 +232,18 @@ def unit_order(counts):
 
 
 def island_plan(devices):
-    """Strip and gate nets of one island, a shorted dummy at each end."""
+    """Finger width, gate lengths, strip nets and gate nets of one island.
+    A shorted dummy closes each end, except on a lone finger."""
     fingers = {MOS[d][3] for d in devices}
     lengths = {MOS[d][1] for d in devices}
     if len(fingers) != 1 or len(lengths) != 1:
         sys.exit(f"island {devices}: devices differ in l or finger width")
     finger, length = fingers.pop(), lengths.pop()
     first = MOS[devices[0]]
+    width, _, units, _, drain, gate, source = first
+    if len(devices) == 1 and abs(width * units - finger) < 1e-6:
+        return finger, [length], [source, drain], [gate]
+
     shared = first[6] if all(first[6] in (MOS[d][4], MOS[d][6]) for d in devices) else first[4]
     pairs = {}
     for device in devices:
@@ -249,15 +262,17 @@ def island_plan(devices):
         strips += [source if drain == shared else drain, shared]
     gates.append(None)
     strips.append(shared)
-    return finger, length, strips, gates
+    dummy = min(length, DUMMY)
+    lengths = [dummy] + [length] * (len(gates) - 2) + [dummy]
+    return finger, lengths, strips, gates
 
 
 def row_width(islands):
     """Width of a row from the outer edge of one tap to the other."""
     width = 2 * (TAP_GAP + STRIP) + (len(islands) - 1) * 1.0
     for devices in islands:
-        _, length, strips, gates = island_plan(devices)
-        width += len(strips) * STRIP + len(gates) * length
+        _, lengths, strips, _ = island_plan(devices)
+        width += len(strips) * STRIP + sum(lengths)
     return width
 
 
@@ -283,10 +298,11 @@ def mos_row(name, kind, body, islands, x0, y_base):
     reach = {}
 
     x = x0
-    for finger, length, strips, gates in plans:
+    for finger, lengths, strips, gates in plans:
         y1 = y0 + finger
-        pitch = STRIP + length
-        xs = [x + i * pitch + STRIP / 2 for i in range(len(strips))]
+        xs = [x + STRIP / 2]
+        for length in lengths:
+            xs.append(xs[-1] + STRIP + length)
         x_end = xs[-1] + STRIP / 2
         y_licon = y1 + 0.235
         box(DIFF, x, y0, x_end, y1)
@@ -299,11 +315,11 @@ def mos_row(name, kind, body, islands, x0, y_base):
             reach.setdefault(("below", net), []).append(xc)
 
         # gates
-        for i, net in enumerate(gates):
+        for i, (net, length) in enumerate(zip(gates, lengths)):
             xg = xs[i] + STRIP / 2 + length / 2
             head = max(length, 0.27)
-            box(POLY, xg - length / 2, y0 - 0.13, xg + length / 2, y1)
-            box(POLY, xg - head / 2, y1, xg + head / 2, y_licon + 0.25)
+            box(POLY, xg - length / 2, y0 - 0.13, xg + length / 2, y1 + 0.08)
+            box(POLY, xg - head / 2, y1 + 0.08, xg + head / 2, y_licon + 0.25)
             square(LICON, xg, y_licon + 0.085, CONTACT)
             box(LI, xg - 0.085, y_licon - 0.08, xg + 0.085, y_licon + 0.28)
             if net is None:
@@ -319,14 +335,15 @@ def mos_row(name, kind, body, islands, x0, y_base):
         x = x_end + 1.0
     x_end = x - 1.0
 
-    # body taps at both ends, and along the bottom of a row too long for the
-    # 15 um latch-up distance. A guarded row closes a ring above its gate
-    # tracks. The n-wells stay small, because their capacitance loads Y and
-    # OUT.
+    # body taps at both ends, each as tall as the island beside it, and along
+    # the bottom of a row whose far diffusion would lie beyond the 15 um
+    # latch-up distance. A guarded row closes a ring above its gate tracks.
+    # The n-wells stay small, because their capacitance loads Y and OUT.
     taps = [x0 - TAP_GAP - STRIP / 2, x_end + TAP_GAP + STRIP / 2]
-    y_tap = y0 - TAP_GAP - STRIP if x_end - x0 > LATCHUP or name in GUARDED else y0
-    y_cap = y_guard + STRIP if name in GUARDED else y0 + min(plan[0] for plan in plans)
-    strips_across = [y_tap] if x_end - x0 > LATCHUP else []
+    heights = [plans[0][0], plans[-1][0]]
+    across = math.hypot((x_end - x0) / 2, y_top - y0) > LATCHUP
+    y_tap = y0 - TAP_GAP - STRIP if across or name in GUARDED else y0
+    strips_across = [y_tap] if across else []
     strips_across += [y_guard] if name in GUARDED else []
     for y in strips_across:
         box(TAP, taps[0] - STRIP / 2, y, taps[1] + STRIP / 2, y + STRIP)
@@ -335,16 +352,17 @@ def mos_row(name, kind, body, islands, x0, y_base):
         box(LI, taps[0], y + 0.06, taps[1], y + STRIP - 0.06)
         for xc in column(taps[0], taps[1], 1.0):
             square(LICON, xc, y + STRIP / 2, CONTACT)
-    for xc in taps:
+    for xc, height in zip(taps, heights):
+        y_cap = y_guard + STRIP if name in GUARDED else y0 + height
         box(TAP, xc - STRIP / 2, y_tap, xc + STRIP / 2, y_cap)
         box(other, xc - STRIP / 2 - IMPLANT, y_tap - IMPLANT, xc + STRIP / 2 + IMPLANT, y_cap + IMPLANT)
         box(LI, xc - 0.085, y_tap + 0.06, xc + 0.085, y_cap - 0.06)
-        mcons = contacted_strip(xc, y0, y0 + min(plan[0] for plan in plans))
+        mcons = contacted_strip(xc, y0, y0 + height)
         stub(xc, mcons[-1] + 0.145, track_below[body])
         reach.setdefault(("below", body), []).append(xc)
     if kind == "p":
         box(NWELL, taps[0] - STRIP / 2 - WELL_MARGIN, y_tap - WELL_MARGIN,
-            taps[1] + STRIP / 2 + WELL_MARGIN, y_cap + WELL_MARGIN)
+            taps[1] + STRIP / 2 + WELL_MARGIN, y_top + WELL_MARGIN)
 
     # tracks run only as far as their own stubs
     for side, levels in (("below", track_below), ("above", track_above)):
@@ -352,7 +370,7 @@ def mos_row(name, kind, body, islands, x0, y_base):
             xs_net = reach[(side, net)]
             add_track(net, y, min(xs_net) - 0.3, max(xs_net) + 0.3)
     if name in GUARDED:
-        return y_cap, taps[1] + 0.3
+        return y_guard + STRIP, taps[1] + 0.3
     return max(track_above.values()) + TRACK / 2, taps[1] + 0.3
 
 
