@@ -335,12 +335,15 @@ def mos_row(name, kind, body, islands, x0, y_base):
         x = x_end + 1.0
     x_end = x - 1.0
 
-    # body taps at both ends, each as tall as the island beside it, and along
-    # the bottom of a row whose far diffusion would lie beyond the 15 um
-    # latch-up distance. A guarded row closes a ring above its gate tracks.
-    # The n-wells stay small, because their capacitance loads Y and OUT.
+    # body taps at the channel end, at the far end too where the far diffusion
+    # would lie beyond the 15 um latch-up distance, and along the bottom where
+    # it still would. Each tap is as tall as the island beside it. A guarded
+    # row closes a ring above its gate tracks. The n-wells stay small, because
+    # their capacitance loads Y and OUT.
     taps = [x0 - TAP_GAP - STRIP / 2, x_end + TAP_GAP + STRIP / 2]
     heights = [plans[0][0], plans[-1][0]]
+    if math.hypot(x_end - x0, y_top - y0) <= LATCHUP and name not in GUARDED:
+        taps, heights = taps[:1], heights[:1]
     across = math.hypot((x_end - x0) / 2, y_top - y0) > LATCHUP
     y_tap = y0 - TAP_GAP - STRIP if across or name in GUARDED else y0
     strips_across = [y_tap] if across else []
@@ -360,9 +363,10 @@ def mos_row(name, kind, body, islands, x0, y_base):
         mcons = contacted_strip(xc, y0, y0 + height)
         stub(xc, mcons[-1] + 0.145, track_below[body])
         reach.setdefault(("below", body), []).append(xc)
+    edge = taps[1] + STRIP / 2 if len(taps) > 1 else x_end
     if kind == "p":
         box(NWELL, taps[0] - STRIP / 2 - WELL_MARGIN, y_tap - WELL_MARGIN,
-            taps[1] + STRIP / 2 + WELL_MARGIN, y_top + WELL_MARGIN)
+            edge + WELL_MARGIN, y_top + WELL_MARGIN)
 
     # tracks run only as far as their own stubs
     for side, levels in (("below", track_below), ("above", track_above)):
@@ -370,8 +374,8 @@ def mos_row(name, kind, body, islands, x0, y_base):
             xs_net = reach[(side, net)]
             add_track(net, y, min(xs_net) - 0.3, max(xs_net) + 0.3)
     if name in GUARDED:
-        return y_guard + STRIP, taps[1] + 0.3
-    return max(track_above.values()) + TRACK / 2, taps[1] + 0.3
+        return y_guard + STRIP, edge + 0.15
+    return max(track_above.values()) + TRACK / 2, edge + 0.15
 
 
 # ---- Resistor bank ------------------------------------------------------------
