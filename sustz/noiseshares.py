@@ -47,21 +47,54 @@ def shares(devices, total):
     return sorted(((100 * density ** 2 / total ** 2, name, kind) for (kind, name), density in devices.items()), reverse=True)
 
 
+def cell_resistors(text, cell):
+    """Resistor instances of one subcircuit of a netlist, with their two terminals."""
+    resistors, inside = {}, False
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x") and any("res_" in word for word in words[3:]):
+            resistors[keyword] = (words[1].lower(), words[2].lower())
+    if not resistors:
+        raise NoiseShareError(f"no resistor of {cell} in the netlist")
+    return resistors
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sustz.noiseshares")
     parser.add_argument("log", help="ngspice log of a .noise run with per-device contributions")
-    parser.add_argument("--feedback", default="xrf", help="instance name of the feedback resistor")
+    parser.add_argument("--netlist", required=True, help="the cells netlist that the run simulated")
+    parser.add_argument("--cell", default="sustz_core", help="subcircuit that holds the feedback resistor")
+    parser.add_argument("--instance", default="xdut.xcore", help="path of that subcircuit in the bench")
+    parser.add_argument("--output", default="out", help="its port at the output end of the feedback resistor")
     parser.add_argument("--top", type=int, default=12)
     arguments = parser.parse_args(argv)
 
     try:
         with open(arguments.log) as stream:
             devices, total = read_log(stream.read())
-        silent = [name for (kind, name), density in devices.items() if kind == "r" and density <= 0]
+        with open(arguments.netlist) as stream:
+            resistors = cell_resistors(stream.read(), arguments.cell)
+
+        # A dummy segment with both ends on one net makes no output noise.
+        prefix = arguments.instance + "."
+        def instance(name):
+            return name[len(prefix):].split(".")[0] if name.startswith(prefix) else None
+        shorted = {name for name, (first, second) in resistors.items() if first == second}
+        feedback = {name for name, ends in resistors.items() if arguments.output in ends and name not in shorted}
+
+        silent = [name for (kind, name), density in devices.items()
+                  if kind == "r" and density <= 0 and instance(name) not in shorted]
         if silent:
             raise NoiseShareError(f"poly resistors without thermal noise: {', '.join(sorted(silent))}")
-        if not any(kind == "r" and name.split(".")[-1] == arguments.feedback for kind, name in devices):
-            raise NoiseShareError(f"no noise from the feedback resistor {arguments.feedback}")
+        if not any(kind == "r" and instance(name) in feedback for kind, name in devices):
+            raise NoiseShareError(f"no noise from a resistor on {arguments.output} of {arguments.instance}")
     except (OSError, NoiseShareError) as error:
         print(f"noiseshares: {error}", file=sys.stderr)
         return 1

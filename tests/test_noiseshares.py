@@ -7,7 +7,16 @@ import pytest
 
 from sustz import noiseshares
 
-CASE = Path(__file__).resolve().parent / "cases" / "noise_log.txt"
+CASES     = Path(__file__).resolve().parent / "cases"
+CASE      = CASES / "noise_log.txt"
+NETLIST   = CASES / "noise_cells.spice"
+EXTRACTED = CASES / "noise_cells_extracted.spice"
+
+
+def run(tmp_path, text, netlist=NETLIST):
+    log = tmp_path / "noise.log"
+    log.write_text(text)
+    return noiseshares.main([str(log), "--netlist", str(netlist)])
 
 
 def test_shares_add_up():
@@ -26,18 +35,49 @@ def test_order_is_largest_first():
     assert values == sorted(values, reverse=True)
 
 
+def test_known_log_passes(tmp_path):
+    assert run(tmp_path, CASE.read_text()) == 0
+
+
 def test_silent_resistor_fails(tmp_path, capsys):
-    log = tmp_path / "silent.log"
-    log.write_text(CASE.read_text().replace("onoise_r.xdut.xcore.xr1.rbody = 5.291503e-08",
-                                            "onoise_r.xdut.xcore.xr1.rbody = 0.000000e+00"))
-    assert noiseshares.main([str(log)]) == 1
+    text = CASE.read_text().replace("onoise_r.xdut.xcore.xr1.rbody = 5.291503e-08",
+                                    "onoise_r.xdut.xcore.xr1.rbody = 0.000000e+00")
+    assert run(tmp_path, text) == 1
     assert "xr1" in capsys.readouterr().err
 
 
 def test_missing_feedback_resistor_fails(tmp_path):
-    log = tmp_path / "no_rf.log"
-    log.write_text("\n".join(line for line in CASE.read_text().splitlines() if ".xrf." not in line))
-    assert noiseshares.main([str(log)]) == 1
+    text = "\n".join(line for line in CASE.read_text().splitlines() if ".xrf." not in line)
+    assert run(tmp_path, text) == 1
+
+
+def test_shorted_dummy_may_be_silent(tmp_path):
+    text = CASE.read_text() + "onoise_r.xdut.xcore.xrd.rbody = 0.000000e+00\n"
+    assert run(tmp_path, text) == 0
+
+
+def test_silent_resistor_outside_the_cell_fails(tmp_path, capsys):
+    text = CASE.read_text() + "onoise_r.xdut.xbias.xrd.rbody = 0.000000e+00\n"
+    assert run(tmp_path, text) == 1
+    assert "xbias.xrd" in capsys.readouterr().err
+
+
+def test_extracted_feedback_segment_found(tmp_path):
+    text = CASE.read_text().replace(".xrf.", ".x24.x0.").replace(".xr1.", ".x25.x0.")
+    text += "onoise_r.xdut.xcore.x11.x0.rbody = 0.000000e+00\n"
+    assert run(tmp_path, text, EXTRACTED) == 0
+
+
+def test_extracted_without_feedback_noise_fails(tmp_path):
+    text = CASE.read_text().replace(".xrf.", ".x25.x0.").replace(".xr1.", ".x3.")
+    assert run(tmp_path, text, EXTRACTED) == 1
+
+
+def test_netlist_without_the_cell_fails(tmp_path, capsys):
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(NETLIST.read_text().replace("sustz_core", "sustz_other"))
+    assert run(tmp_path, CASE.read_text(), netlist) == 1
+    assert "no resistor of sustz_core" in capsys.readouterr().err
 
 
 def test_truncated_log_fails(tmp_path):
