@@ -14,7 +14,7 @@ vctl   ctl    0      pulse(0 1 2u 20n 20n 3.98u 8u)
 
 .control
 save v(out) v(ctl)
-tran 10n 18u
+tran 100n 18u
 meas tran dark avg v(out) from=1u to=1.95u
 let dark_mv = dark / 1m
 print dark_mv

@@ -48,7 +48,7 @@ xdut   vdd 0 in out iref ten clk rst_n valid sustz_channel
 .control
 save v(out) v(ctl) v(valid) v(xdut.inj_on) v(xdut.inj_en)
 let t_stop = t_power + 27u
-tran 10n $&t_stop
+tran 100n $&t_stop
 
 let dark_from = t_power + 0.5u
 let dark_to = t_power + 0.95u
