@@ -11,9 +11,12 @@ sustz design review table
 
 The plan was reviewed before any circuit was designed, by reviewers who had only
 the requirements and the plan. The table below holds each finding, its fix and
-the run that covers it. Figures come from the schematic (no layout exists yet).
-``signoff run`` is ``signoff run signoff/sustz.toml``, ``make review`` and
-``make crossings`` are the targets of ``mk/review.mk``, and each was run once on
+the run that covers it. ``signoff run`` is ``signoff run signoff/sustz.toml``,
+in which sustz_core is simulated as the C-only extraction of its drawing and
+the bias, clamp, injector and sequencer as schematics. ``make review`` and
+``make crossings`` are the targets of ``mk/review.mk``. The levels and iphsweep
+benches read device currents and margins, so they run on the schematic; the
+other crossing benches read the extraction. Each run was made once on
 2026-12-22 at the state of this table.
 
 .. list-table::
@@ -29,41 +32,42 @@ the run that covers it. Figures come from the schematic (no layout exists yet).
      - PMOS Vsg of 0.8 to 1.0 V, not 0.45 V, leaves B at 0.1 to 0.35 V and
        no window for a 1 uA pulse at ss_cold.
      - high
-     - Levels rebuilt from the kit thresholds. MS is wide with short L
-       (60/0.3 um), MF body at VSS, binding rows on 500 nA steps.
+     - Levels rebuilt from the kit thresholds. MF body at VSS, binding rows
+       on 500 nA steps. MS, M3, MD and ML share L = 0.2 um (DR13).
      - ``levels`` bench at the five corners (``make review``) and at the
-       crossings (``make crossings``). B is 0.32 to 0.35 V at the five
-       corners, 0.21 V at sf 0 C 1.62 V and 0.46 V at fs 70 C. At fs 0 C
-       1.62 V, M4 keeps only 12 mV of Vds - Vdsat at the top of a 500 nA
-       pulse. No row fails there. Open, listed as headroom_fs_cold.
+       crossings (``make crossings``). B is 0.43 to 0.47 V at the five
+       corners and 0.30 V at worst (sf 0 C 1.62 V). Closed with DR13.
    * - DR2
      - The output follower sources only its bias into Rf, so MS cuts off
        and the OUT pole falls with photocurrent.
      - high
      - I(S) of 3 uA at tt (six mirror units), 2.34 uA at ss_cold.
      - ``iphsweep`` at the five corners (``make review``). 1 % compression
-       at 2.85 uA (tt), 1.68 uA (ss_cold), 2.16 uA (ss_hot), none up to
-       3.1 uA at ff. Above the range at ss, OUT folds back towards VSS.
-       ``loop`` with 1 uA of DC photocurrent: 54.3 deg at tt, 53.6 deg at
-       ss_cold. The model's I(S) - Iph term waits for the model.
+       at 2.81 uA (tt), 1.65 uA (ss_cold), 2.12 uA (ss_hot), none up to
+       3.1 uA at ff. Above the range the clamp holds OUT (DR10).
+       ``loop`` with 1 uA of DC photocurrent on the extraction: 60.5 deg at
+       tt, 63.4 deg at ss_cold. The model's I(S) - Iph term waits for the
+       model.
    * - DR3
      - The bootstrapped load left out -N gds(sink), which can flip the sign
        of the conductance at B.
      - high
      - N = 1 (MD and ML equal), a 5-unit sink at L of 8 um, gm/ID 10.
-     - ``gainnode`` rows in ``signoff run``: conductance at B 274 to 395 nS
-       at the five corners and 284 to 361 nS over 20 samples, against
-       489 nS for a plain PMOS source at tt. N gds(sink) / gds(MG) is 0.31
-       to 0.32 (row limit 0.5).
+     - ``gainnode`` rows in ``signoff run`` on the extraction, with gm and
+       gds read from bench copies of MG and a sink unit at the core's
+       operating point: conductance at B 404 to 560 nS at the five corners
+       and 390 to 561 nS over 20 samples, against 500 nS for a plain PMOS
+       source at tt. N gds(sink) / gds(MG) is 0.28 to 0.29 (row limit
+       0.5). The schematic gives 355 nS at tt.
    * - DR4
      - Peaking above 1 dB at the fast corners with the Rc Cc zero below
        crossover.
      - high
-     - Cc of 0.8 pF, Rc of 0.22 MOhm, Cf of 0.1 pF.
-     - ``ac`` and ``loop`` in ``signoff run``: peaking 0.10 to 0.55 dB
-       (worst ff_hot), phase margin 55.0 deg or more (worst ff_cold). At the
-       crossings (``make crossings``) peaking 0.60 dB at most (ss with low
-       passives, 70 C) and phase margin 54.4 deg at least.
+     - Cc of 0.8 pF, Rc of 0.2 MOhm, Cf of 0.13 pF (re-centred for DR11).
+     - ``ac`` and ``loop`` in ``signoff run`` on the extraction: peaking
+       0.08 to 0.40 dB (worst ff_hot), phase margin 61.6 deg or more (worst
+       ff_hot). At the crossings peaking 0.45 dB at most (ss with low
+       passives, 70 C) and phase margin 60.7 deg at least.
    * - DR5
      - TEST_EN falling with CLK stopped left INJ_EN, INJ_ON and VALID set.
      - high
@@ -72,39 +76,45 @@ the run that covers it. Figures come from the schematic (no layout exists yet).
      - Icarus bench and reset test (``make sequencer-bench``, 0 failures,
        0 unknowns). The ``teststep`` deck exits with INJ_ON high and CLK
        stopped, and the own row test_exit holds OUT within 1 mV of dark
-       (-0.03 to -0.04 mV at the five corners, -0.10 mV at worst at the
+       (-0.019 to +0.007 mV at the five corners, -0.035 mV at worst at the
        crossings).
    * - DR6
      - The loop could not be opened on the extracted core.
      - high
      - sustz_core has the pin FB, joined to IN by sustz_channel.
      - ``loop`` bench with Tian's probe between FB and IN, at the five
-       corners in ``signoff run``. LVS with FB as a pin waits for the
-       layout.
+       corners in ``signoff run`` on the extraction. LVS of the drawn core
+       with FB as a pin matches (``signoff run signoff/sustz_core.toml``).
    * - DR7
      - Noise over the limit at ff_hot with 10 um2 input devices.
      - high
      - MF and MG of 80 um2. The VBN line is filtered at 10 kHz (4 MOhm,
        4.2 pF), because its resistor and the VBN diode were the largest
        noise sources at 0.8 MHz.
-     - ``noise`` in ``signoff run``: 0.43 to 0.51 pA/rtHz at 70 C, worst at
-       ff_cold taken at 70 C. Shares at ff_hot 70 C (``signoff sim ... noise
-       --corner ff_hot``): Rf 41 %, MF 18 %, MG 14 %, VBN filter 6 %, ML and
-       MD 4 % each, sink 9 %. The planted fault
-       vbn_filter_short raises it to 0.91 pA/rtHz at tt.
+     - ``noise`` in ``signoff run`` on the extraction: 0.47 to 0.55 pA/rtHz
+       at 70 C, worst at ff_hot. At the crossings 0.57 pA/rtHz at worst (ss
+       transistors, low passives, 70 C). The post script finds Rf and the
+       shorted dummy segments from the simulated netlist, so every other
+       poly resistor must make noise. The planted fault vbn_filter_short,
+       now a patch to both the netlist and the drawing, fails the noise
+       row.
    * - DR8
      - The injector mirror missed its 3 % mismatch share.
      - medium
      - 1:1 mirror, W 1 um, L 20 um, gm/ID 6.2.
-     - test_step_mismatch in ``signoff run``: -1.35 to +1.14 % over 20
-       samples. ``make injector-mismatch``, 200 samples: sigma 0.76 %,
-       2.3 % at 3 sigma.
+     - test_step_mismatch in ``signoff run``: -0.75 to +1.54 % over 20
+       samples. ``make injector-mismatch``, 200 samples, rerun at the state
+       of this table: sigma 0.762 %, 2.29 % at 3 sigma, mean ratio 1.0039.
    * - DR9
      - The CI budget did not add up.
      - medium
      - One teststep transient of 27 us, faults on the noise row.
-     - ``.ci/run`` prints the analysis time of each bench. The whole
-       ``signoff run`` took 24 s of wall time on 8 cores.
+     - ``.ci/run`` prints the analysis time of each bench. On the
+       extraction every transient runs several times slower, because each
+       resistor segment is a model instance with its own nodes. With print
+       steps of 100 to 200 ns (figures within 0.5 % of a 10 ns step at tt),
+       ``signoff run`` took 2 min 45 s of wall time on 8 cores and about
+       18 CPU minutes, of which teststep took 13.
 
 2 Cases from the second review
 ==============================
@@ -141,6 +151,202 @@ run that shows it.
    * - R2.3
      - No row holds the extracted core to its limits.
      - high
-     - A configuration of kind analog for sustz_core with the same corners
-       and rows is planned with the layout.
-     - Not built yet, listed as layout in the open items.
+     - signoff/sustz_core.toml (kind analog) holds the drawn core to DRC,
+       LVS and core_transimpedance, and the channel configuration gives
+       sustz_core its layout key.
+     - ``signoff run signoff/sustz_core.toml``: SIGNOFF PASS, zero DRC
+       errors in Magic and KLayout, LVS matched, core_transimpedance 174.1
+       to 233.4 kOhm. The planted fault ms_well_on_vdd fails LVS.
+
+3 Findings on the first landing
+===============================
+
+The first landing was read and simulated at tt and at crossings, and the
+changed plan (input clamp, drawn core) was reviewed again. The table below
+holds each finding and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 28 36
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - DR10
+     - Above the source current of S, OUT folded back towards VSS (0.08 V
+       at 5 uA, tt), so a bright source read as dark.
+     - high
+     - sustz_clamp: an NMOS clamp from VDD into IN, its gate on a filtered
+       replica of the MF and MG stack plus a diode of clamp units, and an
+       8:1 output hold mirrored from two of the clamp units into OUT.
+     - Own rows in ``signoff run``: overload_monotonic 43.7 to 231 mV
+       (limit 0 or more, worst ss_cold), overload_recovery 0.32 to 0.42 mV
+       (limit 5). Clamp leakage at the top of the linear range 0.34 nA at
+       ff_hot and 0.32 nA at worst at the crossings (overload deck by hand).
+       The linear range is unchanged by the clamp (``iphsweep``). Open: on
+       a slow ramp OUT still dips by up to 184 mV just above I(S), listed
+       as overload_dip.
+   * - DR11
+     - Layout capacitance on B, G and Y took the phase margin below 50 deg.
+     - high
+     - Wire loads on the schematic first, then MS, M3, MD and ML at
+       L = 0.2 um, Rc of 0.2 MOhm and Cf of 0.13 pF. In the drawing the sink
+       row lies on the load row and the n-well at Y is 10.2 by 5.4 um.
+     - Extracted wiring of B 26.8 fF, G 17.9 fF, Y 51.2 fF, OUT 55.2 fF
+       (design note core-layout-wiring). Phase margin 61.6 deg at worst
+       (ff_hot) and peaking 0.40 dB at worst on the extraction in
+       ``signoff run``. The schematic with estimated loads gave 62.5 deg
+       and 0.41 dB.
+   * - DR12
+     - The start-up pull-up ran on a model bin that ngspice rejects at ss.
+     - medium
+     - Sixteen pfet_01v8 of W 0.42 um and L 10 um, the same total length.
+     - ``make bias-modcheck`` passes with the model check on. The startup
+       deck of the whole channel with the extracted core, rerun with the
+       model check on at tt, ss_cold and ff_hot, reports no fatal error
+       (only Eta0 warnings of the kit's bins for the bias and injector
+       devices).
+   * - DR13
+     - M4 kept 12 mV of Vds - Vdsat at fs 0 C 1.62 V, and B fell to 0.21 V
+       at sf 0 C 1.62 V.
+     - medium
+     - MS, M3, MD and ML share L = 0.2 um, and M3 runs at the current
+       density of MS, so Y sits at OUT.
+     - ``make crossings``, least Vds - Vdsat per case, taken at the top of a
+       500 nA pulse and in the dark: see the crossings table below.
+       Every case keeps 179 mV or more, and B stays at 0.30 V or more.
+   * - DR14
+     - The flow would time the asynchronous clear against a default input
+       delay.
+     - low
+     - Not built yet. The flow script is listed in the open items.
+     - None yet.
+   * - DR15
+     - OUT settled over 100 us after power-up, because it follows VBN
+       behind its 18 us filter, and VALID could rise first.
+     - medium
+     - A two-unit VBN diode leg and a switch across the VBN filter resistor,
+       held by a timer (50 nA into 0.8 pF) until the bias has settled.
+       startup_settle is now timed at OUT.
+     - ``signoff run``: OUT within 1 mV of dark 5.8 to 14.7 us after the
+       2 us ramp (stretch limit 20 us, worst ss_cold). IREF_TEST charges
+       its 30 pF at 17 mV/us, so TEST_EN may rise 80 us after VDD with
+       IREF_TEST applied from VDD up. Own row test_step_powerup: -1.15 to
+       +0.17 % (limit 10 %). Design note powerup-vbn-settling.
+
+4 Crossings
+===========
+
+The crossings of ``make crossings`` are listed below with the least margin of
+M4, MSS, the sink and MG (mV, ``levels`` on the schematic), and the phase
+margin, peaking and noise on the extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 10 10 10 10 10 10 10
+
+   * - Case
+     - B dark (V)
+     - M4
+     - MSS
+     - Sink
+     - MG
+     - PM (deg)
+     - Peaking (dB)
+     - Noise (pA/rtHz)
+   * - sf, 0 C, 1.62 V
+     - 0.301
+     - 310
+     - 323
+     - 185
+     - 255
+     - 65.1
+     - 0.19
+     - 0.452
+   * - sf, 70 C, 1.62 V
+     - 0.331
+     - 418
+     - 430
+     - 179
+     - 271
+     - 64.8
+     - 0.24
+     - 0.503
+   * - fs, 0 C, 1.62 V
+     - 0.557
+     - 194
+     - 203
+     - 428
+     - 511
+     - 64.9
+     - 0.17
+     - 0.477
+   * - fs, 70 C, 1.62 V
+     - 0.586
+     - 300
+     - 309
+     - 422
+     - 527
+     - 64.5
+     - 0.21
+     - 0.513
+   * - ff, 70 C, 1.62 V
+     - 0.463
+     - 395
+     - 406
+     - 303
+     - 404
+     - 65.0
+     - 0.22
+     - 0.501
+   * - ss, low passives, 0 C, 1.62 V
+     - 0.435
+     - 214
+     - 223
+     - 307
+     - 387
+     - 61.3
+     - 0.37
+     - 0.527
+   * - ss, low passives, 70 C, 1.62 V
+     - 0.466
+     - 315
+     - 324
+     - 301
+     - 404
+     - 60.7
+     - 0.45
+     - 0.569
+   * - ff, high passives, 0 C, 1.98 V
+     - 0.428
+     - 641
+     - 654
+     - 305
+     - 382
+     - 68.8
+     - 0.05
+     - 0.405
+   * - ff, high passives, 70 C, 1.98 V
+     - 0.454
+     - 753
+     - 765
+     - 297
+     - 395
+     - 69.1
+     - 0.08
+     - 0.453
+
+The test-step error at the crossings lies between -0.35 and +0.38 %, and the
+test-exit residual within 0.035 mV.
+
+5 Mismatch
+==========
+
+Over the 20 fixed-seed samples of channel_typical at tt (``signoff run``, all
+devices with the kit's mismatch), the dark OUT level is 1140.3 mV on average
+with a sigma of 5.8 mV (1129.7 to 1149.0 mV). This spread is the untrimmed
+output offset. The nominal extracted channel sits at 1140.7 mV, 14.5 mV above
+the schematic (1126.2 mV, ``signoff sim ... channel --schematic``), because
+the drawn fingers fall in other model bins.
