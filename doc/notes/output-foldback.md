@@ -28,7 +28,7 @@ At 1.62 V the replica stack runs out of headroom under its PMOS source, so the o
 
 The runs of the next two paragraphs were made on the schematic core of the first landing, before its compensation was re-centred. The same deck was rerun by hand at the crossings of the review (sf and fs at 0 C and 70 C, ff and ss with the opposite passives, ff at 70 C and 1.62 V). The highest leakage was 0.32 nA (ff transistors, high passives, 70 C, 1.98 V), the offset stayed between 172 and 283 mV, and the smallest monotonic_mv was 36.8 mV (fs transistors, 0 C, 1.62 V).
 
-The iphsweep bench gave the same linear range before and after the clamp: 2.85 uA at tt, 1.68 uA at ss_cold and 2.16 uA at ss_hot, and no 1 % compression up to 3.1 uA at ff_cold and ff_hot. The clamp and the hold load OUT with eight small drains, which lowers the phase margin at ff_cold from 55.0 to 54.5 deg (loop bench) and leaves the peaking at ff_hot at 0.57 dB (ac bench). With the re-centred and extracted core the linear range is 2.81 uA at tt, 1.65 uA at ss_cold and 2.12 uA at ss_hot (iphsweep on the schematic, make review).
+The iphsweep bench gave the same linear range before and after the clamp: 2.85 uA at tt, 1.68 uA at ss_cold and 2.16 uA at ss_hot, and no 1 % compression up to 3.1 uA at ff_cold and ff_hot. The clamp and the hold load OUT with eight small drains, which lowers the phase margin at ff_cold from 55.0 to 54.5 deg (loop bench) and leaves the peaking at ff_hot at 0.57 dB (ac bench). With the re-centred core the linear range is 2.81 uA at tt, 1.65 uA at ss_cold and 2.12 uA at ss_hot (iphsweep on the schematic, make review).
 
 ## Open
 
