@@ -31,7 +31,7 @@ xdut   vdd 0 in out iref ten clk rst_n valid sustz_channel
 .tran 200n {tramp + 60u}
 
 .control
-save v(vdd) v(tref) v(out) v(xdut.xcore.t) v(xdut.xcore.vbn) @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+save v(vdd) v(tref) v(out) v(xdut.xcore.t) @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 run
 
 let core = @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
