@@ -19,6 +19,10 @@ let zt_10k_kohm = z10k / 1k
 let bw_mhz = f3db / 1meg
 let peaking_db = 20 * log10(zmax / z10k)
 print zt_10k_kohm bw_mhz peaking_db
+
+set wr_singlescale
+set wr_vecnames
+wrdata ac.txt z
 rusage time
 .endc
 
