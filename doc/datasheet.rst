@@ -1,0 +1,496 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst    sustz photodiode transimpedance front end
+.. ------------------------------------------------------------------------------
+
+===============
+sustz datasheet
+===============
+
+Unless a section names another run, every figure in this datasheet comes from
+``signoff run signoff/sustz.toml`` of 2026-12-22 at the five corners listed in
+section 3. In that run every bench simulates sustz_core as the C-only
+extraction of its drawing, with the bias, clamp, injector and sequencer as
+schematics. Figures marked "schematic" were simulated with every block as a
+schematic, and figures marked "model" come from the Python model.
+
+1 Description
+=============
+
+sustz is an always-on photodiode transimpedance front end on SKY130 for an
+optical proximity or pulse-light sensor. It converts the current of a 1 pF
+on-chip photodiode into a voltage at 200 kOhm with more than 2 MHz of bandwidth.
+A test mode injects 500 nA from a tester reference into the input, so that the
+gain can be measured without a light source.
+
+The amplifier is an inverting chain of three stages inside a shunt-feedback
+loop. An NMOS source follower (F) buffers IN, a common-source stage (G) with a
+self-bootstrapped PMOS load provides the gain, and a PMOS source follower (S)
+drives OUT. Rf (200 kOhm, res_high_po) and Cf close the loop, and a series Rc Cc
+on the gain node B sets the second pole. A beta-multiplier with a start-up
+circuit biases the chain. Photocurrent leaves IN, so OUT rises with light.
+
+::
+
+                     Cf 0.13 pF
+              +------||------+
+           FB +---/\/\/\-----+          Rf 200 kOhm res_high_po
+              |              |
+    IN -------+-[F]--A--[G]--B--[S]-----+---- OUT   (200 fF load)
+     |    |      NMOS    CS  |   PMOS
+     PD 1 pF [C] follower    Rc  follower, 3 uA source
+     |   clamp  R1 load     Cc
+    [J] injector             |
+     |                      VSS
+    IREF_TEST, TEST_EN                  [BIAS] beta multiplier + start-up -> IBIAS
+    CLK, RST_N, TEST_EN -> [SEQ] -> INJ_EN, INJ_ON, VALID
+
+The load of G is a PMOS mirror whose common source node Y is held one Vsg
+above B by a PMOS follower, so the load sees a fixed Vsd set by the stage's own
+output. An input clamp (sustz_clamp) supplies photocurrent above the linear
+range from VDD and holds OUT at its top, so a bright source never reads as
+dark. The test sequencer is SystemVerilog, co-simulated in ngspice through
+d_cosim on Icarus.
+
+The blocks of the channel are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 55 25
+
+   * - Block
+     - Contents
+     - View in sign-off
+   * - sustz_core
+     - F, G and S stages, Rf, Cf, Rc, Cc and the bias branches
+     - drawn, C-only extraction
+   * - sustz_bias
+     - beta multiplier with start-up, sinks IBIAS
+     - schematic
+   * - sustz_clamp
+     - input clamp and output hold
+     - schematic
+   * - sustz_injector
+     - 1:1 NMOS mirror from IREF_TEST and the steering switches
+     - schematic
+   * - sustz_sequencer
+     - test sequencer, 8 MHz clock
+     - RTL in Icarus
+
+2 Ports
+=======
+
+The channel (sustz_channel) has the following ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+   * - VSS
+     - ground
+     - substrate and photodiode anode
+   * - IN
+     - input
+     - photodiode cathode
+   * - OUT
+     - output
+     - transimpedance output, rises with light
+   * - IREF_TEST
+     - input
+     - 500 nA test reference from the tester, into a diode-connected NMOS
+   * - TEST_EN
+     - input
+     - test enable, asynchronous to CLK
+   * - CLK
+     - input
+     - 8 MHz tester clock, may stop at any time
+   * - RST_N
+     - input
+     - asynchronous active-low reset of the sequencer
+   * - VALID
+     - output
+     - test step valid
+
+3 Operating conditions
+======================
+
+The channel is specified under the following conditions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Value
+     - Unit
+   * - Supply VDD
+     - 1.62 to 1.98
+     - V
+   * - Temperature
+     - 0 to 70
+     - C
+   * - Photodiode capacitance on IN
+     - 1
+     - pF
+   * - Load on OUT
+     - 200
+     - fF
+   * - Tester pad and cable on IREF_TEST
+     - 30
+     - pF
+   * - Test reference current
+     - 500
+     - nA
+
+Sign-off runs five corners, which pair the transistor corner with the resistor
+and capacitor corners as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 36
+
+   * - Corner
+     - Transistors
+     - VDD (V)
+     - Temp (C)
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8
+     - 27
+     - nominal
+   * - ss_cold
+     - ss
+     - 1.62
+     - 0
+     - high
+   * - ss_hot
+     - ss
+     - 1.62
+     - 70
+     - high
+   * - ff_cold
+     - ff
+     - 1.98
+     - 0
+     - low
+   * - ff_hot
+     - ff
+     - 1.98
+     - 70
+     - low
+
+4 Electrical characteristics
+============================
+
+In the view column, "extracted core" means sustz_core as the C-only extraction
+of its drawing with the other blocks as schematics. Signoff itself reports
+these rows as met on the schematic, because the bias, clamp, injector and
+sequencer are not drawn. The table is generated by ``make tables``
+(doc/tables.py) and must not be edited by hand.
+
+.. include:: electrical.rst
+
+The transimpedance at the five corners is shown below. The plot was made by
+doc/plots.py from ``signoff sim signoff/sustz.toml ac --corner C`` at each of
+the five corners on 2026-12-22, whose figures equal those of the signoff run.
+
+.. image:: sustz_transimpedance.png
+   :width: 640
+
+5 Dark level and supply rejection
+=================================
+
+The psrr bench drives a unit AC source on VDD with the channel dark and reads
+OUT. Its dark level is the operating point of the same run.
+
+.. include:: supply.rst
+
+The untrimmed output offset over mismatch is 5.8 mV (sigma) at tt, from the
+dark OUT level of the 20 samples of channel_typical in the signoff run.
+
+6 Linear range and overload
+===========================
+
+Above the source current of S the output stage can no longer carry the
+photocurrent into Rf. The clamp then supplies the excess from VDD and drives
+OUT to its top, so the transfer stays above its linear top in overload. The
+linear range ends at the first 1 % compression and is smallest at 1.62 V.
+
+The linear range and the overload figures of each corner are listed below.
+The DC range comes from the iphsweep bench on the schematic (``make review``
+of 2026-12-22). The ramp range, the OUT levels and the dip come from the
+overload bench in the signoff run, on a 0.5 uA/us ramp followed by a 20 uA
+pulse of 4 us. Swing is OUT at the top of the linear range less the dark
+level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 9 13 13 11 11 10 11 10
+
+   * - Corner
+     - VDD (V)
+     - DC range (uA)
+     - Ramp range (uA)
+     - Dark OUT (V)
+     - OUT at top (V)
+     - Swing (mV)
+     - Least OUT in pulse (V)
+     - Ramp dip (mV)
+   * - tt
+     - 1.8
+     - 2.81
+     - 2.46
+     - 1.141
+     - 1.681
+     - 540
+     - 1.789
+     - -161
+   * - ss_cold
+     - 1.62
+     - 1.65
+     - 1.33
+     - 1.218
+     - 1.567
+     - 349
+     - 1.611
+     - -140
+   * - ss_hot
+     - 1.62
+     - 2.12
+     - 1.77
+     - 1.084
+     - 1.553
+     - 469
+     - 1.613
+     - -67
+   * - ff_cold
+     - 1.98
+     - above 3.1
+     - 3.13
+     - 1.168
+     - 1.722
+     - 554
+     - 1.953
+     - -184
+   * - ff_hot
+     - 1.98
+     - above 3.1
+     - 3.80
+     - 1.037
+     - 1.732
+     - 695
+     - 1.961
+     - -158
+
+During the 20 uA pulse OUT stays above its level at the top of the linear
+range at every corner, and it is back within 0.42 mV of dark 2 us after the
+pulse (rows overload_monotonic and overload_recovery in section 4). The clamp
+leaks at most 0.34 nA at the top of the linear range (ff_hot).
+
+Note that the quasi-static transfer is not monotonic just above the source
+current of S. On the slow ramp OUT dips below its top by up to 184 mV
+(ff_cold) before the clamp's output hold takes over about 2 uA further on.
+The 20 uA pulse lies beyond that region. This case is listed in section 12.
+
+7 Noise
+=======
+
+The noise row of section 4 is taken at 100 kHz and 70 C at every corner, and
+is worst at ff_hot, where Rf is lowest. The noisespec bench sweeps the same
+circuit from 100 Hz to 100 MHz at the corner's own temperature.
+
+.. include:: noise.rst
+
+The output noise to 10 MHz is integrated by the deck as a power law between
+points, as ngspice does for its own total, because the co-simulated sequencer
+allows one analysis per run. Over the whole sweep it agrees with the ngspice
+total within 0.09 %.
+
+The spectrum is shown below, plotted by doc/plots.py from ``make
+datasheet-runs`` of 2026-12-22.
+
+.. image:: sustz_noise.png
+   :width: 640
+
+The noise post script of the signoff run lists the largest shares of the
+output noise power at 100 kHz. At ff_hot and 70 C the output noise is
+108.8 nV/rtHz. The ten segments of Rf carry 3.71 % each (37.1 % in all), the
+diode XMN1 of the bias core 9.0 % and its output copy XMNO 4.1 %. No other
+device carries more than 3.71 %.
+
+8 Test mode
+===========
+
+While TEST_EN is high, the sequencer enables the injector after its
+synchroniser, toggles INJ_ON every 32 clocks and raises VALID at the end of the
+first full INJ_ON period. Each INJ_ON edge steps OUT by 500 nA times the
+transimpedance, about 100 mV. The tester divides the settled steps after VALID
+by its IREF_TEST current. TEST_EN low or RST_N low clears the sequencer at
+once without a clock, and the raw TEST_EN also gates the injector, so leaving
+test mode never depends on CLK.
+
+The timing of test mode is listed below, from the teststep bench at the five
+corners of the signoff run unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Parameter
+     - Value
+     - Unit
+   * - CLK frequency
+     - 8
+     - MHz
+   * - INJ_ON period (4 us high, 4 us low)
+     - 8
+     - us
+   * - VALID after TEST_EN rises
+     - 8.13
+     - us
+   * - TEST_EN after VDD is up, channel settled (worst ss_cold)
+     - 15
+     - us min
+   * - TEST_EN after IREF_TEST is applied, 30 pF charged by 500 nA
+     - 80
+     - us min
+
+IREF_TEST must only be applied with VDD up, because the tester current would
+otherwise flow through the gate switch into the unpowered n-well. The test
+step error rows in section 4 cover the corners, 20 mismatch samples and a run
+from a 0 V supply ramp with TEST_EN 83 us after the ramp. The exit row holds
+OUT within 1 mV of dark 1.5 to 2 us after TEST_EN falls with INJ_ON high and
+CLK stopped.
+
+The test-mode waveform at tt is shown below, plotted by doc/plots.py from
+teststep.txt of the signoff run. The bench steps its own photocurrent source
+by 500 nA first, then TEST_EN rises at 4 us and falls at 25 us.
+
+.. image:: sustz_teststep.png
+   :width: 640
+
+9 Start-up
+==========
+
+The bias starts from a 0 V supply ramp of 2 us and of 1 ms at every corner
+(row startup in section 4). The dark level of OUT follows VBN behind its
+filter, so a switch across the VBN filter resistor is held closed by a timer
+until the bias has settled. After a 2 us ramp the switch opens 15.6 us (ff_hot)
+to 29.7 us (ss_cold) after the end of the ramp, and OUT is within 1 mV of its
+dark level after 14.7 us at worst (ss_cold, stretch row startup_settle). After
+a 1 ms ramp OUT has settled by the end of the ramp at every corner. The
+channel can therefore be used 15 us after VDD reaches its operating level.
+
+10 Layout
+=========
+
+sustz_core is drawn by the gdstk script layout/sustz_core.py and measures
+189.9 by 91.0 um (17,284 um2). ``signoff run signoff/sustz_core.toml`` of
+2026-12-22 holds it to zero DRC errors in Magic and KLayout, an LVS match in
+netgen, and a transimpedance at 10 kHz of 174.1 to 233.4 kOhm on the extracted
+core alone.
+
+Devices are placed in rows by function. Devices that share a diffusion island
+are placed in common-centroid order of their units, and a shorted dummy gate
+closes each end of an island. The load row (ML, MD and M3) sits in its own
+n-well at Y, the output follower MS in its own n-well at OUT, and the input
+row is ringed by a guard. Every resistor is a group of equal straight
+res_high_po segments with a dummy at each end, and Rf is ten segments of
+42.5 um. The MIM capacitors are placed on met3 and met4. The sink row lies on
+the load row, so that G stays short.
+
+The extracted wiring capacitance of the nodes that the loop feels most is
+listed below, summed over the capacitors of the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30
+
+   * - Net
+     - Wiring (fF)
+   * - B
+     - 26.8
+   * - G
+     - 17.9
+   * - Y
+     - 51.2
+   * - OUT
+     - 55.2
+   * - IN
+     - 9.0
+   * - FB
+     - 14.3
+
+The layout is shown below, drawn by layout/png.py from the GDS that
+``make layout`` writes.
+
+.. image:: sustz_core_layout.png
+
+11 Model and logic flow
+=======================
+
+The model's transimpedance, its agreement with the transistors at 10 kHz, the
+compression and swing at 1.62 V and the model figures of noise and offset come
+from the model bench of the signoff run named at the top, and stand in
+section 4 once that bench exists. A plot of the model against the transistors
+is made by ``doc/plots.py model`` from the same run.
+
+The route violations and the slow and fast slack of the sequencer come from the
+flow bench of the signoff run named at the top, and stand in section 4 once
+that bench exists.
+
+12 Unmet rows and open items
+============================
+
+The stretch rows compression and swing ask for at most 1 % compression up to
+3 uA with 600 mV of swing at 1.62 V. They are judged on the model, which is
+not built, so they stand unmeasured. The chain cannot meet them. At 1.62 V
+only 0.35 to 0.47 V remain between the dark level and the top of the linear
+range, while 3 uA into 200 kOhm needs 600 mV, which would put OUT at about
+1.7 to 1.8 V. The best transistor figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure at 1.62 V
+     - Best
+     - Run
+   * - 1 % compression point, DC
+     - 2.12 uA (ss_hot)
+     - iphsweep on the schematic, ``make review``
+   * - 1 % compression point, DC, worst
+     - 1.65 uA (ss_cold)
+     - iphsweep on the schematic, ``make review``
+   * - Swing to the top of the linear range
+     - 469 mV (ss_hot)
+     - overload bench, signoff run
+
+The following items remain open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - State
+   * - model_agreement
+     - The Python model and its block benches are not built, so there is no
+       model figure to compare with the transistors.
+   * - flow_violations, flow_slack_slow, flow_slack_fast
+     - The sequencer has not been taken through the OpenROAD flow on
+       sky130hd, so it has no route or timing figures.
+   * - Overload dip
+     - On a slow ramp OUT dips by up to 184 mV below its top just above the
+       source current of S (section 6). A hold that acts sooner trades
+       against the 1 nA clamp leakage limit at 70 C.
+   * - Planted faults
+     - One circuit fault (vbn_filter_short, caught by the noise row) is
+       planted. The second circuit fault waits for the model and the logic
+       fault for the flow.
