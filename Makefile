@@ -14,6 +14,7 @@ include mk/rtl.mk
 include mk/bias.mk
 include mk/review.mk
 include mk/layout.mk
+include mk/flow.mk
 
 # ---- Whole channel at typical --------------------------------------------------
 
