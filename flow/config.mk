@@ -15,13 +15,13 @@ export VERILOG_FILES      = $(PROJECT_DIR)/rtl/sustz_sequencer.sv
 export SDC_FILE           = $(FLOW_DIR)sustz_sequencer.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# ---- Floorplan -----------------------------------------------------------------
+# ---- Floorplan ---------------------------------------------------------------
 
 export DIE_AREA      = 0 0 60 60
 export CORE_AREA     = 5 5 55 55
 export PLACE_DENSITY = 0.5
 
-# ---- Corners -------------------------------------------------------------------
+# ---- Corners -----------------------------------------------------------------
 # Repair sees both corners, so hold is fixed against the fast Liberty as well.
 
 export CORNERS           = slow fast

@@ -29,7 +29,7 @@ for tool in openroad yosys python3; do
 done
 [ -f "$flow_home/Makefile" ] || fail "no OpenROAD flow under $flow_home"
 
-# ---- Stock flow ----------------------------------------------------------------
+# ---- Stock flow --------------------------------------------------------------
 
 rm -rf "$work"
 mkdir -p "$work"
@@ -47,7 +47,7 @@ for file in "$results/6_final.odb" "$results/6_final.spef" \
   [ -s "$file" ] || fail "missing $file"
 done
 
-# ---- Route violations ----------------------------------------------------------
+# ---- Route violations --------------------------------------------------------
 # The metric must agree with the last count that the detailed router logged.
 
 metric=$(python3 - "$logs/5_2_route.json" <<'PYTHON'
@@ -63,7 +63,7 @@ logged=$(grep 'DRT-0199' "$logs/5_2_route.log" | tail -1 \
 number "$logged" "the last DRT-0199 count"
 [ "$metric" -eq "$logged" ] || fail "route metric $metric disagrees with DRT-0199 count $logged"
 
-# ---- Slack at each corner ------------------------------------------------------
+# ---- Slack at each corner ----------------------------------------------------
 
 declare -A slack
 for corner in slow fast; do
@@ -94,7 +94,7 @@ for corner in slow fast; do
   echo "$corner: setup $setup ns, hold $hold ns, waived removal $removal" >> "$work/summary.txt"
 done
 
-# ---- Figures -------------------------------------------------------------------
+# ---- Figures -----------------------------------------------------------------
 
 {
   echo "route_violations = $metric"

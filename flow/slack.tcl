@@ -2,7 +2,7 @@
 # slack.tcl    worst slack of the routed sequencer at one corner
 # ------------------------------------------------------------------------------
 
-# ---- Routed design ---------------------------------------------------------------
+# ---- Routed design -----------------------------------------------------------
 
 read_liberty $::env(FLOW_LIBERTY)
 read_db      $::env(FLOW_RESULTS)/6_final.odb
@@ -15,18 +15,18 @@ set_propagated_clock [all_clocks]
 # until the parasitics are read again.
 read_spef $::env(FLOW_RESULTS)/6_final.spef
 
-# ---- Paths ---------------------------------------------------------------------
+# ---- Paths -------------------------------------------------------------------
 
 report_parasitic_annotation
 report_checks -path_delay max -fields {slew cap fanout} -digits 3
 report_checks -path_delay min -fields {slew cap fanout} -digits 3
 
-# ---- Figures -------------------------------------------------------------------
+# ---- Figures -----------------------------------------------------------------
 
 puts [format "setup_slack_ns = %.3f" [worst_slack -max]]
 puts [format "hold_slack_ns = %.3f"  [worst_slack -min]]
 
-# ---- Waived removal check --------------------------------------------------------
+# ---- Waived removal check ----------------------------------------------------
 # The hold exception on RST_N and TEST_EN leaves the clear with no removal check.
 # It is lifted here, after the figures, only to name the path that it waives.
 

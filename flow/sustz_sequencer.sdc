@@ -2,7 +2,7 @@
 # sustz_sequencer.sdc    timing constraints of the test sequencer
 # ------------------------------------------------------------------------------
 
-# ---- Clock ---------------------------------------------------------------------
+# ---- Clock -------------------------------------------------------------------
 
 set period 125.0
 
@@ -10,12 +10,12 @@ create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty -setup 0.20 [get_clocks clk]
 set_clock_uncertainty -hold  0.05 [get_clocks clk]
 
-# ---- Derate --------------------------------------------------------------------
+# ---- Derate ------------------------------------------------------------------
 
 set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
-# ---- Port environment ----------------------------------------------------------
+# ---- Port environment --------------------------------------------------------
 
 set async_inputs [get_ports {rst_n test_en}]
 set outputs      [all_outputs]
@@ -23,7 +23,7 @@ set outputs      [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.010 $outputs
 
-# ---- Asynchronous inputs -------------------------------------------------------
+# ---- Asynchronous inputs -----------------------------------------------------
 # RST_N and TEST_EN come from the tester with no relation to CLK, and their AND
 # clears every flop. A removal check against an input delay proves nothing for
 # such inputs, so hold is waived and the path to the clear pins is bounded by a
@@ -34,7 +34,7 @@ set_input_delay -clock clk 0.0 $async_inputs
 set_max_delay -ignore_clock_latency 5.0 -from $async_inputs
 set_false_path -hold -from $async_inputs
 
-# ---- Outputs -------------------------------------------------------------------
+# ---- Outputs -----------------------------------------------------------------
 
 set_output_delay -clock clk -max [expr {0.2 * $period}] $outputs
 set_output_delay -clock clk -min 0.0                    $outputs

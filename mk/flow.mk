@@ -4,13 +4,13 @@
 
 .PHONY: flow flow-bench
 
-# ---- Flow with its summary -------------------------------------------------------
+# ---- Flow with its summary ---------------------------------------------------
 
 flow:
 	flow/run.sh > /dev/null
 	@cat build/flow/summary.txt
 
-# ---- Bench for signoff -----------------------------------------------------------
+# ---- Bench for signoff -------------------------------------------------------
 
 flow-bench:
 	@flow/run.sh
