@@ -15,6 +15,7 @@ include mk/bias.mk
 include mk/review.mk
 include mk/layout.mk
 include mk/datasheet.mk
+include mk/flow.mk
 
 # ---- Whole channel at typical --------------------------------------------------
 
