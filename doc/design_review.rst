@@ -221,8 +221,17 @@ holds each finding and the run that covers it.
      - The flow would time the asynchronous clear against a default input
        delay.
      - low
-     - Not built yet. The flow script is listed in the open items.
-     - None yet.
+     - The SDC bounds RST_N and TEST_EN to the clear pins with
+       set_max_delay -ignore_clock_latency 5 ns and waives their hold
+       (set_false_path -hold). Release is safe at any time, because INJ_EN
+       stays low for two edges after it.
+     - ``flow`` bench (flow/run.sh, stock flow on sky130hd): 0 route
+       violations, worst slack 0.631 ns slow and 0.158 ns fast, both set by
+       hold between flops. The recovery path through the clear keeps 4.3 ns
+       against its bound. The slack log names the removal path that the
+       waiver hides (RST_N through the input buffer and the AND to the
+       RESET_B of count[4]), which would read -0.531 ns slow and -0.166 ns
+       fast against a 0 ns input delay.
    * - DR15
      - OUT settled over 100 us after power-up, because it follows VBN
        behind its 18 us filter, and VALID could rise first.
