@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # make_cases.py    generates the test inputs in this folder
 # ------------------------------------------------------------------------------
-# This script generates every gmid_*.txt and step_*.txt file beside it. Run it
+# This script generates every gmid_*, step_* and model_table_* file beside it. Run it
 # from any folder with python3 and commit its output with it.
 from pathlib import Path
 
@@ -152,6 +152,24 @@ def step_cases():
     write("step_garbled.txt", "".join(lines))
 
 
+# ---- Model bench tables ------------------------------------------------------
+# ngspice wrdata tables, one good and four that the model must refuse.
+MODEL_HEADER = " frequency         inoise_spectrum  \n"
+MODEL_TABLES = {
+    "model_table_good.txt":      MODEL_HEADER + " 1.0e+02  1.6e-06 \n 1.0e+03  6.2e-07 \n",
+    "model_table_missing.txt":   " frequency         onoise_spectrum  \n 1.0e+02  1.6e-06 \n",
+    "model_table_garbled.txt":   MODEL_HEADER + " 1.0e+02  1.6e-06 \n 1.0e+03  6.2e-O7 \n",
+    "model_table_truncated.txt": MODEL_HEADER + " 1.0e+02  1.6e-06 \n 1.0e+03\n",
+    "model_table_nan.txt":       MODEL_HEADER + " 1.0e+02  1.6e-06 \n 1.0e+03  nan \n",
+}
+
+
+def model_cases():
+    for name, text in MODEL_TABLES.items():
+        write(name, text)
+
+
 if __name__ == "__main__":
     gmid_cases()
     step_cases()
+    model_cases()
