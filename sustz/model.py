@@ -783,6 +783,25 @@ def run_bench():
     return figures
 
 
+def channel_settling(path):
+    """Settling of the first rising light edge of a channel bench record."""
+    table = read_table(path, ["time", "v(out)", "v(ctl)"])
+    time, out, control = table["time"], table["v(out)"], table["v(ctl)"]
+    rise = first_crossing(time, control, 0.5 * (control.min() + control.max()))
+    if rise is None or control[0] > 0.5 * (control.min() + control.max()):
+        raise ModelError(f"{path}: no rising light edge")
+    above = time > rise
+    fall = first_crossing(time[above], control[above], 0.5 * (control.min() + control.max()))
+    if fall is None:
+        raise ModelError(f"{path}: the light pulse does not end inside the record")
+    on = fall - rise
+    start = float(np.mean(out[(time > rise - 0.5 * on) & (time < rise)]))
+    final = float(np.mean(out[(time > fall - 0.3 * on) & (time < fall)]))
+    inside = time < fall
+    settle, overshoot = settling(time[inside], out[inside], rise, final, start)
+    return {"step_mv": 1e3 * (final - start), "settle_ns": settle / 1e-9, "overshoot_pct": overshoot}
+
+
 def children_cpu():
     usage = os.times()
     return usage.children_user + usage.children_system
@@ -795,9 +814,11 @@ def children_cpu():
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sustz.model",
                                      description="Python model of the channel, fed by block benches at the corner")
-    parser.parse_args(argv)
+    parser.add_argument("--channel", metavar="FILE",
+                        help="settling of a channel bench record (wrdata of v(out) and v(ctl)) in place of the bench")
+    arguments = parser.parse_args(argv)
     try:
-        figures = run_bench()
+        figures = channel_settling(arguments.channel) if arguments.channel else run_bench()
     except ModelError as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
