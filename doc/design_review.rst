@@ -244,6 +244,27 @@ holds each finding and the run that covers it.
        its 30 pF at 17 mV/us, so TEST_EN may rise 80 us after VDD with
        IREF_TEST applied from VDD up. Own row test_step_powerup: -1.15 to
        +0.17 % (limit 10 %). Design note powerup-vbn-settling.
+   * - DR16
+     - A two-pole A(s) cannot follow the amplifier above the Rc Cc lead
+       zero, where A stays near 16 dB up to the crossover. Fitted without the
+       zero at ss_hot, p2 lands above 1 GHz, the model misses |Z| by 50 %
+       below 2 MHz and shows 2.8 dB of peaking against 0.1 dB.
+     - medium
+     - The model's A(s) carries the lead zero with its two poles, fitted
+       together to the open-loop response from 100 Hz to 10 MHz.
+     - ``model`` bench in ``signoff run``: model_agreement at the five
+       corners (datasheet, Electrical characteristics), and |Z| within 1.5 % up to
+       2 MHz at ss_hot. Design note model-settling.
+   * - DR17
+     - The linear model settles sooner than the transistors, because it
+       does not carry the pole at G or the OUT pole moving with the current
+       of MS.
+     - low
+     - Stated as a limit of the model. Step settling is judged on the
+       transistors only.
+     - ``signoff sim ... channel`` and ``model`` at tt and ss_hot: to 1 %
+       in 283 and 324 ns on the model, 402 and 505 ns on the transistors.
+       Design note model-settling.
 
 4 Crossings
 ===========

@@ -304,9 +304,9 @@ def pulse_train(parameters, ambient, current=STEP_CURRENT, pulses=TRAIN_PULSES, 
     top_times = falls
     base_times = rises
 
-    unit = step_response(parameters, np.array([1e-3]), share)[0]
-    if unit == 0:
-        raise ModelError("the linear model has no DC gain")
+    # With the ambient current at or above I_S the follower is off and the
+    # loop has no small-signal gain, so every pulse reads its settled DC step.
+    unit = step_response(parameters, np.array([1e-3]), share)[0] if share > 0 else 0.0
 
     def level(times):
         # normalised so that the settled step is exactly height
@@ -314,8 +314,12 @@ def pulse_train(parameters, ambient, current=STEP_CURRENT, pulses=TRAIN_PULSES, 
         fall = step_response(parameters, (times[:, None] - falls[None, :]).ravel(), share).reshape(len(times), -1)
         return base + height * (rise.sum(axis=1) - fall.sum(axis=1)) / unit
 
-    tops = level(top_times)
-    bases = level(base_times)
+    if unit == 0:
+        tops = np.full(pulses, top)
+        bases = np.full(pulses, base)
+    else:
+        tops = level(top_times)
+        bases = level(base_times)
     if noise_rms > 0:
         generator = np.random.default_rng(seed)
         tops = tops + generator.normal(0.0, noise_rms, pulses)

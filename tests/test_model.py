@@ -165,6 +165,15 @@ def test_pulse_train_settled_levels():
     assert noisy.spread == pytest.approx(math.sqrt(2) * 1e-3, rel=0.15)
 
 
+
+def test_pulse_train_above_source_current():
+    # 3.5 uA of ambient turns S off, so each pulse reads its settled DC step
+    parameters = limited(headroom=0.4)
+    overloaded = model.pulse_train(parameters, 3.5e-6, pulses=20)
+    assert len(overloaded.steps) == 20
+    assert np.all(np.isfinite(overloaded.steps))
+    assert overloaded.mean_step == pytest.approx(0.0, abs=1e-6)
+
 # ---- Bench output ------------------------------------------------------------
 
 def test_table_reads_columns():
