@@ -296,7 +296,7 @@ leaks at most 0.34 nA at the top of the linear range (ff_hot).
 Note that the quasi-static transfer is not monotonic just above the source
 current of S. On the slow ramp OUT dips below its top by up to 184 mV
 (ff_cold) before the clamp's output hold takes over about 2 uA further on.
-The 20 uA pulse lies beyond that region. This case is listed in section 12.
+The 20 uA pulse lies beyond that region. This case is listed in section 13.
 
 7 Noise
 =======
@@ -432,65 +432,247 @@ The layout is shown below, drawn by layout/png.py from the GDS that
 
 .. image:: sustz_core_layout.png
 
-11 Model and logic flow
-=======================
+11 Model
+========
 
-The model's transimpedance, its agreement with the transistors at 10 kHz, the
-compression and swing at 1.62 V and the model figures of noise and offset come
-from the model bench of the signoff run named at the top, and stand in
-section 4 once that bench exists. A plot of the model against the transistors
-is made by ``doc/plots.py model`` from the same run.
+The Python model (sustz/model.py) closes the loop as
+Z(s) = Zf A / (1 + A + s CT Zf) with Zf = Rf / (1 + s Rf Cf). Its amplifier
+gain A(s) = A0 (1 + s/z) / ((1 + s/p1)(1 + s/p2)) carries the lead zero of Rc
+and Cc beside the two poles, because above that zero A stays near 16 dB up to
+the crossover and a two-pole fit cannot follow it. The input-referred noise is
+4kT/Rf plus en referred through \|1/Rf + j w CT\| plus the input current noise.
+The DC transfer lets S carry I_S less the photocurrent, limits OUT to its
+headroom and holds OUT at its highest level above the linear range.
 
-The route violations and the slow and fast slack of the sequencer come from the
-flow bench of the signoff run named at the top, and stand in section 4 once
-that bench exists.
+The model bench of the signoff run takes every parameter from block decks at
+the corner, run on the extracted core with the bias, clamp and injector. An
+open-loop deck gives A(s), Rf, Cf, CT and en, a sweep with S held off gives
+I_S against the level of OUT, and a closed-loop copy of the ac bench gives
+the transistors' transimpedance for the comparison. The fitted parameters are
+listed below.
 
-12 Unmet rows and open items
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Unit
+   * - Rf
+     - 205.4
+     - 227.3
+     - 235.6
+     - 175.8
+     - 182.2
+     - kOhm
+   * - Cf
+     - 133.0
+     - 150.6
+     - 150.6
+     - 116.7
+     - 116.7
+     - fF
+   * - CT
+     - 1.154
+     - 1.150
+     - 1.156
+     - 1.153
+     - 1.157
+     - pF
+   * - A0
+     - 39.8
+     - 39.8
+     - 39.8
+     - 39.8
+     - 39.5
+     - dB
+   * - p1
+     - 65.2
+     - 50.7
+     - 50.2
+     - 87.9
+     - 86.3
+     - kHz
+   * - z
+     - 0.71
+     - 0.55
+     - 0.56
+     - 0.94
+     - 0.94
+     - MHz
+   * - p2
+     - 3.20
+     - 2.76
+     - 2.59
+     - 4.07
+     - 3.68
+     - MHz
+   * - en at 100 kHz
+     - 76.3
+     - 76.7
+     - 85.3
+     - 69.2
+     - 80.3
+     - nV/rtHz
+   * - I_S at the dark level
+     - 3.08
+     - 2.36
+     - 2.94
+     - 3.46
+     - 4.26
+     - uA
+
+The model's transimpedance at 10 kHz lies within 0.10 % of the transistors'
+at every corner (row model_agreement in section 4), and its input noise at
+100 kHz within 0.2 % of the transistors' .noise. The model against the
+transistors at tt is shown below, plotted by doc/plots.py from model_zt.txt of
+the signoff run.
+
+.. image:: sustz_model.png
+   :width: 640
+
+The model also runs the records that are too long for a transistor run. They
+are listed below at each corner's own supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Record
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Output noise, 1 kHz to 100 MHz (mV rms)
+     - 0.90
+     - 0.76
+     - 0.96
+     - 0.89
+     - 1.07
+   * - SNR of a 500 nA pulse (dB)
+     - 41.0
+     - 43.4
+     - 41.7
+     - 39.8
+     - 38.5
+   * - Mean step of 300 pulses of 500 nA, dark (mV)
+     - 101.5
+     - 112.2
+     - 116.4
+     - 86.9
+     - 90.0
+   * - The same on 1 uA of ambient current (mV)
+     - 99.7
+     - 104.9
+     - 114.0
+     - 85.7
+     - 89.2
+   * - The same on 2 uA of ambient current (mV)
+     - 85.0
+     - 0.0
+     - 11.5
+     - 80.2
+     - 86.6
+   * - Spread of the steps with the output noise (mV rms)
+     - 1.20
+     - 1.00
+     - 1.27
+     - 1.18
+     - 1.42
+
+On 2 uA of ambient current at ss_cold and ss_hot the pulse top lies beyond the
+linear range, so the step collapses. The output offset is the spread of the
+dark OUT level over 20 fixed-seed mismatch samples of the block decks at tt,
+5.82 mV (sigma), which agrees with the 5.8 mV of the channel_typical samples.
+
+The model holds within the following limits, which are compared with the
+transistors in the design note model-settling:
+
+- The step settles to 1 % in 283 ns at tt and 324 ns at ss_hot on the model,
+  against 402 and 505 ns on the channel bench, because the pole at G and the
+  OUT pole are not carried. \|Z\| agrees within 1.5 % up to 2 MHz at ss_hot and
+  is 25 % low at 5 MHz.
+- The loop gain is scaled by (I_S - Iph)/I_S with the poles kept in place, so
+  the large-signal transfer is pessimistic where the follower keeps its gain
+  at low current. At ff_cold and 1.98 V the model gives 6.8 % compression at
+  3 uA, where the transistors' sweep of the same bench gives 0.1 %. At 1.62 V,
+  where the rows are judged, the model gives 33.1 % at tt against 38.6 % on the
+  transistors.
+- The dip of the quasi-static transfer just above I_S (section 6) is not
+  modelled.
+
+12 Logic flow
+=============
+
+The sequencer is taken through the stock OpenROAD flow on sky130hd by
+flow/run.sh (flow bench of the signoff run), with an 8 MHz clock, a 5 %
+derate and the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty.
+RST_N and TEST_EN are bounded to the clear pins by a 5 ns maximum delay and
+their hold check is waived, because they are asynchronous to CLK. The results
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Limit
+   * - Route violations
+     - 0
+     - 0 max
+   * - Worst slack, slow corner
+     - 0.631 ns
+     - 0 min
+   * - Worst slack, fast corner
+     - 0.158 ns
+     - 0 min
+
+Hold sets the worst slack at both corners. The self-checking bench and the
+reset test of the RTL in Icarus report no failure and no unknown output.
+
+13 Unmet rows and open items
 ============================
 
 The stretch rows compression and swing ask for at most 1 % compression up to
-3 uA with 600 mV of swing at 1.62 V. They are judged on the model, which is
-not built, so they stand unmeasured. The chain cannot meet them. At 1.62 V
-only 0.35 to 0.47 V remain between the dark level and the top of the linear
-range, while 3 uA into 200 kOhm needs 600 mV, which would put OUT at about
-1.7 to 1.8 V. The best transistor figures are listed below.
+3 uA with 600 mV of swing at 1.62 V. They are judged on the model and are not
+met at any corner, as listed below (model bench of the signoff run).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 40
+   :widths: 28 12 12 12 12 12
 
    * - Figure at 1.62 V
-     - Best
-     - Run
-   * - 1 % compression point, DC
-     - 2.12 uA (ss_hot)
-     - iphsweep on the schematic, ``make review``
-   * - 1 % compression point, DC, worst
-     - 1.65 uA (ss_cold)
-     - iphsweep on the schematic, ``make review``
-   * - Swing to the top of the linear range
-     - 469 mV (ss_hot)
-     - overload bench, signoff run
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Compression at 3 uA (%)
+     - 33.1
+     - 49.0
+     - 34.0
+     - 27.0
+     - 8.8
+   * - Swing at 3 uA (mV)
+     - 407
+     - 343
+     - 461
+     - 380
+     - 492
 
-The following items remain open.
+The chain cannot meet them. The dark level is two NMOS gate-source voltages
+(1.03 to 1.22 V at 1.62 V), so 600 mV above it lies above the 1.62 V supply,
+and 3 uA is about the whole source current of S. No fix was attempted,
+because it needs another input stage and more supply current. On the
+transistors the 1 % compression point at 1.62 V is 1.65 uA at ss_cold and
+2.12 uA at ss_hot (iphsweep on the schematic, ``make review``).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 25 75
-
-   * - Item
-     - State
-   * - model_agreement
-     - The Python model and its block benches are not built, so there is no
-       model figure to compare with the transistors.
-   * - flow_violations, flow_slack_slow, flow_slack_fast
-     - The sequencer has not been taken through the OpenROAD flow on
-       sky130hd, so it has no route or timing figures.
-   * - Overload dip
-     - On a slow ramp OUT dips by up to 184 mV below its top just above the
-       source current of S (section 6). A hold that acts sooner trades
-       against the 1 nA clamp leakage limit at 70 C.
-   * - Planted faults
-     - One circuit fault (vbn_filter_short, caught by the noise row) is
-       planted. The second circuit fault waits for the model and the logic
-       fault for the flow.
+One case of the design remains open. On a slow ramp OUT dips by up to 184 mV
+below its top just above the source current of S (section 6). A hold that
+acts sooner trades against the 1 nA clamp leakage limit at 70 C.

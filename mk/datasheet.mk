@@ -4,7 +4,7 @@
 
 DATASHEET_DIR     := build/datasheet
 SIGNOFF_RUN       ?= build/signoff/sustz
-PLOTS             ?= ac teststep noise
+PLOTS             ?= ac teststep noise model
 
 # A run is bench:corner.
 DATASHEET_RUNS    := psrr:tt psrr:ss_cold psrr:ss_hot psrr:ff_cold psrr:ff_hot \
