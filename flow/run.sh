@@ -96,8 +96,14 @@ done
 
 # ---- Figures -----------------------------------------------------------------
 
+# CPU of every child process: the flow, both timing sessions and the readers
+times > "$work/times.txt"
+cpu=$(tail -1 "$work/times.txt" | awk '{ split($1, user, "m"); split($2, kernel, "m"); \
+                               printf "%.1f", user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2] }')
+
 {
   echo "route_violations = $metric"
   echo "slack_slow_ns = ${slack[slow]}"
   echo "slack_fast_ns = ${slack[fast]}"
+  echo "cpu_s = $cpu"
 } | tee -a "$work/summary.txt"
