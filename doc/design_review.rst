@@ -247,14 +247,15 @@ holds each finding and the run that covers it.
    * - DR16
      - A two-pole A(s) cannot follow the amplifier above the Rc Cc lead
        zero, where A stays near 16 dB up to the crossover. Fitted without the
-       zero at ss_hot, p2 lands above 1 GHz, the model misses |Z| by 50 %
+       zero at ss_hot, p2 lands above 1 GHz, the model misses \|Z\| by 50 %
        below 2 MHz and shows 2.8 dB of peaking against 0.1 dB.
      - medium
      - The model's A(s) carries the lead zero with its two poles, fitted
        together to the open-loop response from 100 Hz to 10 MHz.
-     - ``model`` bench in ``signoff run``: model_agreement at the five
-       corners (datasheet, Electrical characteristics), and |Z| within 1.5 % up to
-       2 MHz at ss_hot. Design note model-settling.
+     - ``model`` bench in ``signoff run``: model_agreement -0.07 to
+       -0.09 % at the five corners (datasheet, Electrical
+       characteristics), and \|Z\| within 1.5 % up to 2 MHz at ss_hot.
+       Design note model-settling.
    * - DR17
      - The linear model settles sooner than the transistors, because it
        does not carry the pole at G or the OUT pole moving with the current
@@ -379,4 +380,6 @@ devices with the kit's mismatch), the dark OUT level is 1140.3 mV on average
 with a sigma of 5.8 mV (1129.7 to 1149.0 mV). This spread is the untrimmed
 output offset. The nominal extracted channel sits at 1140.7 mV, 14.5 mV above
 the schematic (1126.2 mV, ``signoff sim ... channel --schematic``), because
-the drawn fingers fall in other model bins.
+the drawn fingers fall in other model bins. The model bench repeats
+the dark level over the same 20 seeds on its own block decks at tt and gives
+a sigma of 5.82 mV (``signoff run``).
