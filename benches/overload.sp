@@ -42,12 +42,37 @@ meas tran t_dip when v(in)=$&in_dip fall=1 from=0.5u
 meas tran out_top max v(out) from=0.5u to=t_dip
 meas tran in_top find v(in) at=t_top
 meas tran leak_top find clamp_a at=t_top
-meas tran ramp_least min v(out) from=t_top to=10.5u
 let linear_range_ua = (t_top - 0.5u) * 0.5 / 1u
 let clamp_leak_na = leak_top / 1n
-let ramp_dip_mv = (ramp_least - out_top) / 1m
 let clamp_offset_mv = (in_dark - in_replica) / 1m
-print out_dark linear_range_ua out_top in_top clamp_leak_na clamp_offset_mv ramp_dip_mv
+print out_dark linear_range_ua out_top in_top clamp_leak_na clamp_offset_mv
+
+* ---- Fall on the ramp -----------------------------------------------------------
+* The largest fall of OUT below its running peak between the top of the linear
+* range and the end of the ramp. meas has no running maximum, so this is a loop.
+let out_ramp = v(out)
+let peak = out_ramp[0]
+let fall = 0
+let index = 0
+let last = length(out_ramp)
+while index < last
+  if time[index] > t_top
+    if time[index] > 10.5u
+      break
+    end
+    if out_ramp[index] > peak
+      let peak = out_ramp[index]
+    end
+    if peak - out_ramp[index] > fall
+      let fall = peak - out_ramp[index]
+    end
+  else
+    let peak = out_ramp[index]
+  end
+  let index = index + 1
+end
+let ramp_fall_mv = fall / 1m
+print ramp_fall_mv
 
 * ---- Pulse and recovery ---------------------------------------------------------
 meas tran out_dark_pulse find v(out) at=13.45u
