@@ -67,7 +67,7 @@ The blocks of the channel are listed below.
      - beta multiplier with start-up, sinks IBIAS
      - schematic
    * - sustz_clamp
-     - input clamp and output hold
+     - input clamp, output hold and early hold
      - schematic
    * - sustz_injector
      - 1:1 NMOS mirror from IREF_TEST and the steering switches
@@ -223,11 +223,13 @@ OUT to its top, so the transfer stays above its linear top in overload. The
 linear range ends at the first 1 % compression and is smallest at 1.62 V.
 
 The linear range and the overload figures of each corner are listed below.
-The DC range comes from the iphsweep bench on the schematic (``make review``
-of 2026-12-22). The ramp range, the OUT levels and the dip come from the
-overload bench in the signoff run, on a 0.5 uA/us ramp followed by a 20 uA
-pulse of 4 us. Swing is OUT at the top of the linear range less the dark
-level.
+The DC range comes from the iphsweep bench on the schematic (``signoff sim
+signoff/sustz.toml iphsweep --corner C --schematic`` of 2026-12-22). The ramp
+range, the OUT levels and the ramp fall come from the overload bench in the
+signoff run, on a 0.5 uA/us ramp followed by a 20 uA pulse of 4 us. Swing is
+OUT at the top of the linear range less the dark level, and the ramp fall is
+the largest fall of OUT below its running peak between the top of the linear
+range and the end of the ramp.
 
 .. list-table::
    :header-rows: 1
@@ -241,62 +243,64 @@ level.
      - OUT at top (V)
      - Swing (mV)
      - Least OUT in pulse (V)
-     - Ramp dip (mV)
+     - Ramp fall (mV)
    * - tt
      - 1.8
-     - 2.81
-     - 2.46
+     - 2.89
+     - 2.52
      - 1.141
-     - 1.681
-     - 540
-     - 1.789
-     - -161
+     - 1.695
+     - 554
+     - 1.790
+     - 12.8
    * - ss_cold
      - 1.62
-     - 1.65
+     - 1.66
      - 1.33
      - 1.218
-     - 1.567
-     - 349
-     - 1.611
-     - -140
+     - 1.569
+     - 350
+     - 1.612
+     - 10.7
    * - ss_hot
      - 1.62
-     - 2.12
-     - 1.77
+     - 2.14
+     - 1.79
      - 1.084
-     - 1.553
-     - 469
-     - 1.613
-     - -67
+     - 1.558
+     - 474
+     - 1.614
+     - 6.0
    * - ff_cold
      - 1.98
      - above 3.1
-     - 3.13
+     - 3.28
      - 1.168
-     - 1.722
-     - 554
-     - 1.953
-     - -184
+     - 1.751
+     - 583
+     - 1.959
+     - 15.7
    * - ff_hot
      - 1.98
      - above 3.1
-     - 3.80
+     - 4.04
      - 1.037
-     - 1.732
-     - 695
-     - 1.961
-     - -158
+     - 1.794
+     - 756
+     - 1.963
+     - 6.3
 
 During the 20 uA pulse OUT stays above its level at the top of the linear
-range at every corner, and it is back within 0.42 mV of dark 2 us after the
+range at every corner, and it is back within 0.41 mV of dark 2 us after the
 pulse (rows overload_monotonic and overload_recovery in section 4). The clamp
-leaks at most 0.34 nA at the top of the linear range (ff_hot).
+leaks at most 0.35 nA at the top of the linear range (ff_hot).
 
-Note that the quasi-static transfer is not monotonic just above the source
-current of S. On the slow ramp OUT dips below its top by up to 184 mV
-(ff_cold) before the clamp's output hold takes over about 2 uA further on.
-The 20 uA pulse lies beyond that region. This case is listed in section 13.
+Above the source current of S the output stage can feed Rf only with a fixed
+current, and IN starts to fall. An early hold in the clamp senses IN at the
+gates of an NMOS pair and mirrors its tail into OUT, so OUT keeps rising while
+IN falls towards the clamp's conduction level. On the slow ramp OUT falls at
+most 15.7 mV below its running peak (ff_cold, own row overload_ramp_fall). A
+supply crossing outside the five corners misses that row (section 13).
 
 7 Noise
 =======
@@ -320,9 +324,9 @@ datasheet-runs`` of 2026-12-22.
 
 The noise post script of the signoff run lists the largest shares of the
 output noise power at 100 kHz. At ff_hot and 70 C the output noise is
-108.8 nV/rtHz. The ten segments of Rf carry 3.71 % each (37.1 % in all), the
-diode XMN1 of the bias core 9.0 % and its output copy XMNO 4.1 %. No other
-device carries more than 3.71 %.
+99.5 nV/rtHz. The ten segments of Rf carry 3.43 % each (34.3 % in all), the
+diode XMN1 of the bias core 10.4 % and its output copy XMNO 4.7 %. No other
+device carries more than 3.43 %.
 
 8 Test mode
 ===========
@@ -383,7 +387,7 @@ The bias starts from a 0 V supply ramp of 2 us and of 1 ms at every corner
 filter, so a switch across the VBN filter resistor is held closed by a timer
 until the bias has settled. After a 2 us ramp the switch opens 15.6 us (ff_hot)
 to 29.7 us (ss_cold) after the end of the ramp, and OUT is within 1 mV of its
-dark level after 14.7 us at worst (ss_cold, stretch row startup_settle). After
+dark level after 14.8 us at worst (ss_cold, stretch row startup_settle). After
 a 1 ms ramp OUT has settled by the end of the ramp at every corner. The
 channel can therefore be used 15 us after VDD reaches its operating level.
 
@@ -448,83 +452,10 @@ The model bench of the signoff run takes every parameter from block decks at
 the corner, run on the extracted core with the bias, clamp and injector. An
 open-loop deck gives A(s), Rf, Cf, CT and en, a sweep with S held off gives
 I_S against the level of OUT, and a closed-loop copy of the ac bench gives
-the transistors' transimpedance for the comparison. The fitted parameters are
-listed below.
+the transistors' transimpedance for the comparison. The model also runs the
+records that are too long for a transistor run.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 28 12 12 12 12 12 12
-
-   * - Parameter
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-     - Unit
-   * - Rf
-     - 205.4
-     - 227.3
-     - 235.6
-     - 175.8
-     - 182.2
-     - kOhm
-   * - Cf
-     - 133.0
-     - 150.6
-     - 150.6
-     - 116.7
-     - 116.7
-     - fF
-   * - CT
-     - 1.154
-     - 1.150
-     - 1.156
-     - 1.153
-     - 1.157
-     - pF
-   * - A0
-     - 39.8
-     - 39.8
-     - 39.8
-     - 39.8
-     - 39.5
-     - dB
-   * - p1
-     - 65.2
-     - 50.7
-     - 50.2
-     - 87.9
-     - 86.3
-     - kHz
-   * - z
-     - 0.71
-     - 0.55
-     - 0.56
-     - 0.94
-     - 0.94
-     - MHz
-   * - p2
-     - 3.20
-     - 2.76
-     - 2.59
-     - 4.07
-     - 3.68
-     - MHz
-   * - en at 100 kHz
-     - 76.3
-     - 76.7
-     - 85.3
-     - 69.2
-     - 80.3
-     - nV/rtHz
-   * - I_S at the dark level
-     - 3.08
-     - 2.36
-     - 2.94
-     - 3.46
-     - 4.26
-     - uA
+.. include:: model.rst
 
 The model's transimpedance at 10 kHz lies within 0.10 % of the transistors'
 at every corner (row model_agreement in section 4), and its input noise at
@@ -535,75 +466,25 @@ the signoff run.
 .. image:: sustz_model.png
    :width: 640
 
-The model also runs the records that are too long for a transistor run. They
-are listed below at each corner's own supply.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 12 12 12 12 12
-
-   * - Record
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-   * - Output noise, 1 kHz to 100 MHz (mV rms)
-     - 0.90
-     - 0.76
-     - 0.96
-     - 0.89
-     - 1.07
-   * - SNR of a 500 nA pulse (dB)
-     - 41.0
-     - 43.4
-     - 41.7
-     - 39.8
-     - 38.5
-   * - Mean step of 300 pulses of 500 nA, dark (mV)
-     - 101.5
-     - 112.2
-     - 116.4
-     - 86.9
-     - 90.0
-   * - The same on 1 uA of ambient current (mV)
-     - 99.7
-     - 104.9
-     - 114.0
-     - 85.7
-     - 89.2
-   * - The same on 2 uA of ambient current (mV)
-     - 85.0
-     - 0.0
-     - 11.5
-     - 80.2
-     - 86.6
-   * - Spread of the steps with the output noise (mV rms)
-     - 1.20
-     - 1.00
-     - 1.27
-     - 1.18
-     - 1.42
-
 On 2 uA of ambient current at ss_cold and ss_hot the pulse top lies beyond the
 linear range, so the step collapses. The output offset is the spread of the
 dark OUT level over 20 fixed-seed mismatch samples of the block decks at tt,
-5.82 mV (sigma), which agrees with the 5.8 mV of the channel_typical samples.
+5.81 mV (sigma), which agrees with the channel_typical samples of the same run.
 
 The model holds within the following limits, which are compared with the
 transistors in the design note model-settling:
 
-- The step settles to 1 % in 283 ns at tt and 324 ns at ss_hot on the model,
-  against 402 and 505 ns on the channel bench, because the pole at G and the
-  OUT pole are not carried. \|Z\| agrees within 1.5 % up to 2 MHz at ss_hot and
-  is 25 % low at 5 MHz.
+- The step settles to 1 % in 284 ns at tt and 325 ns at ss_hot on the model,
+  against about 400 and 500 ns on the channel bench, because the pole at G and
+  the OUT pole are not carried. \|Z\| agrees within 1.5 % up to 2 MHz at ss_hot
+  and is 25 % low at 5 MHz.
 - The loop gain is scaled by (I_S - Iph)/I_S with the poles kept in place, so
   the large-signal transfer is pessimistic where the follower keeps its gain
-  at low current. At ff_cold and 1.98 V the model gives 6.8 % compression at
+  at low current. At ff_cold and 1.98 V the model gives 4.1 % compression at
   3 uA, where the transistors' sweep of the same bench gives 0.1 %. At 1.62 V,
-  where the rows are judged, the model gives 33.1 % at tt against 38.6 % on the
-  transistors.
-- The dip of the quasi-static transfer just above I_S (section 6) is not
+  where the stretch rows are judged, the two lie within 3.3 points of each
+  other (section 13).
+- The small fall of OUT on a slow ramp into overload (section 6) is not
   modelled.
 
 12 Logic flow
@@ -641,38 +522,19 @@ reset test of the RTL in Icarus report no failure and no unknown output.
 
 The stretch rows compression and swing ask for at most 1 % compression up to
 3 uA with 600 mV of swing at 1.62 V. They are judged on the model and are not
-met at any corner, as listed below (model bench of the signoff run).
+met at any corner.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 28 12 12 12 12 12
-
-   * - Figure at 1.62 V
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-   * - Compression at 3 uA (%)
-     - 33.1
-     - 49.0
-     - 34.0
-     - 27.0
-     - 8.8
-   * - Swing at 3 uA (mV)
-     - 407
-     - 343
-     - 461
-     - 380
-     - 492
+.. include:: stretch.rst
 
 The chain cannot meet them. The dark level is two NMOS gate-source voltages
 (1.03 to 1.22 V at 1.62 V), so 600 mV above it lies above the 1.62 V supply,
 and 3 uA is about the whole source current of S. No fix was attempted,
 because it needs another input stage and more supply current. On the
-transistors the 1 % compression point at 1.62 V is 1.65 uA at ss_cold and
-2.12 uA at ss_hot (iphsweep on the schematic, ``make review``).
+transistors the 1 % compression point at 1.62 V is 1.66 uA at ss_cold and
+2.14 uA at ss_hot (iphsweep on the schematic).
 
-One case of the design remains open. On a slow ramp OUT dips by up to 184 mV
-below its top just above the source current of S (section 6). A hold that
-acts sooner trades against the 1 nA clamp leakage limit at 70 C.
+One case of the design remains open. At ss, 0 C and 1.98 V, a supply crossing
+outside the five corners, OUT falls 48.6 mV below its running peak on the
+overload ramp, against the 25 mV of the own row overload_ramp_fall, because
+the early hold carries only about 60 nA in the dark there (``signoff sim
+signoff/sustz.toml overload --corner ss_cold --at vdd=1.98``).

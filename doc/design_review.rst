@@ -65,7 +65,7 @@ other crossing benches read the extraction. Each run was made once on
      - high
      - Cc of 0.8 pF, Rc of 0.2 MOhm, Cf of 0.13 pF (re-centred for DR11).
      - ``ac`` and ``loop`` in ``signoff run`` on the extraction: peaking
-       0.08 to 0.40 dB (worst ff_hot), phase margin 61.6 deg or more (worst
+       0.08 to 0.40 dB (worst ff_hot), phase margin 61.9 deg or more (worst
        ff_hot). At the crossings peaking 0.45 dB at most (ss with low
        passives, 70 C) and phase margin 60.7 deg at least.
    * - DR5
@@ -102,7 +102,7 @@ other crossing benches read the extraction. Each run was made once on
      - The injector mirror missed its 3 % mismatch share.
      - medium
      - 1:1 mirror, W 1 um, L 20 um, gm/ID 6.2.
-     - test_step_mismatch in ``signoff run``: -0.75 to +1.54 % over 20
+     - test_step_mismatch in ``signoff run``: -1.38 to +1.00 % over 20
        samples. ``make injector-mismatch``, 200 samples, rerun at the state
        of this table: sigma 0.762 %, 2.29 % at 3 sigma, mean ratio 1.0039.
    * - DR9
@@ -181,13 +181,12 @@ holds each finding and the run that covers it.
      - sustz_clamp: an NMOS clamp from VDD into IN, its gate on a filtered
        replica of the MF and MG stack plus a diode of clamp units, and an
        8:1 output hold mirrored from two of the clamp units into OUT.
-     - Own rows in ``signoff run``: overload_monotonic 43.7 to 231 mV
-       (limit 0 or more, worst ss_cold), overload_recovery 0.32 to 0.42 mV
-       (limit 5). Clamp leakage at the top of the linear range 0.34 nA at
-       ff_hot and 0.32 nA at worst at the crossings (overload deck by hand).
-       The linear range is unchanged by the clamp (``iphsweep``). Open: on
-       a slow ramp OUT still dips by up to 184 mV just above I(S), listed
-       as overload_dip.
+     - Own rows in ``signoff run``: overload_monotonic 42.8 to 208 mV
+       (limit 0 or more, worst ss_cold), overload_recovery 0.34 to 0.41 mV
+       (limit 5). Clamp leakage at the top of the linear range 0.35 nA at
+       ff_hot. Before the early hold of DR18 it was 0.32 nA at worst at the
+       crossings (overload deck by hand). The linear range is not reduced
+       by the clamp (``iphsweep``). The dip of OUT on a slow ramp is DR18.
    * - DR11
      - Layout capacitance on B, G and Y took the phase margin below 50 deg.
      - high
@@ -195,7 +194,7 @@ holds each finding and the run that covers it.
        L = 0.2 um, Rc of 0.2 MOhm and Cf of 0.13 pF. In the drawing the sink
        row lies on the load row and the n-well at Y is 10.2 by 5.4 um.
      - Extracted wiring of B 26.8 fF, G 17.9 fF, Y 51.2 fF, OUT 55.2 fF
-       (design note core-layout-wiring). Phase margin 61.6 deg at worst
+       (design note core-layout-wiring). Phase margin 61.9 deg at worst
        (ff_hot) and peaking 0.40 dB at worst on the extraction in
        ``signoff run``. The schematic with estimated loads gave 62.5 deg
        and 0.41 dB.
@@ -239,7 +238,7 @@ holds each finding and the run that covers it.
      - A two-unit VBN diode leg and a switch across the VBN filter resistor,
        held by a timer (50 nA into 0.8 pF) until the bias has settled.
        startup_settle is now timed at OUT.
-     - ``signoff run``: OUT within 1 mV of dark 5.8 to 14.7 us after the
+     - ``signoff run``: OUT within 1 mV of dark 5.9 to 14.8 us after the
        2 us ramp (stretch limit 20 us, worst ss_cold). IREF_TEST charges
        its 30 pF at 17 mV/us, so TEST_EN may rise 80 us after VDD with
        IREF_TEST applied from VDD up. Own row test_step_powerup: -1.15 to
@@ -266,13 +265,28 @@ holds each finding and the run that covers it.
      - ``signoff sim ... channel`` and ``model`` at tt and ss_hot: to 1 %
        in 283 and 324 ns on the model, 402 and 505 ns on the transistors.
        Design note model-settling.
+   * - DR18
+     - On a 0.5 uA/us ramp just above the source current of S, OUT fell by
+       63 to 184 mV below its peak before the clamp's output hold took
+       over, because the hold grew only once the clamp conducted.
+     - medium
+     - An early hold in sustz_clamp senses IN at the gates of a degenerated
+       NMOS pair against a second replica at a sixth of the core density,
+       and mirrors its tail 9:1 into OUT. It draws no current at IN, so the
+       clamp leakage is unchanged. It adds 0.84 uW at tt.
+     - Own row overload_ramp_fall (25 mV max) in ``signoff run``. The case
+       ss, 0 C, 1.98 V falls 48.6 mV and is listed in the open items.
+       Design note overload-dip.
 
 4 Crossings
 ===========
 
 The crossings of ``make crossings`` are listed below with the least margin of
 M4, MSS, the sink and MG (mV, ``levels`` on the schematic), and the phase
-margin, peaking and noise on the extraction.
+margin, peaking and noise on the extraction. They were run before the early
+hold of DR18 was added to the clamp and were not repeated after it. The
+overload bench's supply crossings after it are in the design note
+overload-dip.
 
 .. list-table::
    :header-rows: 1

@@ -34,23 +34,24 @@ The following figures come from `signoff run signoff/sustz.toml` of 2026-12-22 a
 | Transimpedance at 10 kHz                | 150 to 250 k | 233.4 k       | ss_hot             |
 | Bandwidth                               | 2 MHz min    | 3.59 MHz      | ss_hot             |
 | Peaking                                 | 1 dB max     | 0.40 dB       | ff_hot             |
-| Phase margin                            | 50 deg min   | 61.6 deg      | ff_hot             |
+| Phase margin                            | 50 deg min   | 61.9 deg      | ff_hot             |
 | Noise at 100 kHz, 70 C                  | 0.6 pA/rtHz  | 0.55          | ff_hot             |
-| Supply power, tt                        | 32 uW max    | 23.2 uW       | tt                 |
+| Supply power, tt                        | 32 uW max    | 24.1 uW       | tt                 |
 | Bias start-up current                   | 100 nA min   | 400 nA        | ss_cold, 2 us ramp |
-| Settled at OUT after power-up (stretch) | 20 us max    | 14.7 us       | ss_cold            |
+| Settled at OUT after power-up (stretch) | 20 us max    | 14.8 us       | ss_cold            |
 | Test-step error, corners                | 10 % max     | +0.41 %       | ff_cold            |
-| Test-step error, 20 samples             | 10 % max     | +1.54 %       | tt sample 13       |
+| Test-step error, 20 samples             | 10 % max     | -1.38 %       | tt sample 17       |
 | Test-step error after power-up          | 10 % max     | -1.15 %       | ss_hot             |
-| Overload, OUT above the linear top      | 0 mV min     | 43.7 mV       | ss_cold            |
-| Overload recovery after 2 us            | 5 mV max     | 0.42 mV       | ss_cold            |
+| Overload, OUT above the linear top      | 0 mV min     | 42.8 mV       | ss_cold            |
+| Overload recovery after 2 us            | 5 mV max     | 0.41 mV       | ff_hot             |
+| Overload, fall on a slow ramp           | 25 mV max    | 15.7 mV       | ff_cold            |
 | Sequencer bench failures                | 0            | 0             | Icarus             |
 | Sequencer reset unknowns                | 0            | 0             | Icarus             |
 | Model against transistors, 10 kHz       | 5 % max      | -0.09 %       | ss_hot, model      |
 | Route violations of the sequencer       | 0            | 0             | OpenROAD, sky130hd |
 | Sequencer slack, slow and fast          | 0 ns min     | 0.158 ns      | fast Liberty       |
-| Compression at 3 uA, 1.62 V (stretch)   | 1 % max      | 49.0 %, unmet | ss_cold, model     |
-| Swing at 3 uA, 1.62 V (stretch)         | 600 mV min   | 343 mV, unmet | ss_cold, model     |
+| Compression at 3 uA, 1.62 V (stretch)   | 1 % max      | 48.6 %, unmet | ss_cold, model     |
+| Swing at 3 uA, 1.62 V (stretch)         | 600 mV min   | 346 mV, unmet | ss_cold, model     |
 
 `signoff run signoff/sustz_core.toml` of the same day holds the drawn core alone to zero DRC errors in Magic and KLayout, an LVS match in netgen and its transimpedance at 10 kHz (174.1 to 233.4 kOhm, extracted). The core measures 189.9 by 91.0 um (17,284 um2). The extracted wiring capacitance of its nodes is listed below, summed over the capacitors of the extracted netlist.
 
@@ -65,7 +66,7 @@ The following figures come from `signoff run signoff/sustz.toml` of 2026-12-22 a
 
 ![Layout of sustz_core](doc/sustz_core_layout.png)
 
-The channel is usable 15 us after VDD reaches its operating level (OUT within 1 mV of dark, worst ss_cold). IREF_TEST must only be applied with VDD up, and it needs about 80 us to charge its 30 pF of pad and cable with 500 nA, so TEST_EN may rise 80 us after IREF_TEST is applied. The two stretch rows on the model are out of reach at 1.62 V, because 600 mV above the dark level lies above the supply; they and the one open case of the design stand in signoff/pending. The design review table holds each finding, its fix and the run that covers it.
+The channel is usable 15 us after VDD reaches its operating level (OUT within 1 mV of dark, worst ss_cold). IREF_TEST must only be applied with VDD up, and it needs about 80 us to charge its 30 pF of pad and cable with 500 nA, so TEST_EN may rise 80 us after IREF_TEST is applied. The two stretch rows on the model are out of reach at 1.62 V, because 600 mV above the dark level lies above the supply; they stand in signoff/pending with one open case of the design, the fall of OUT on a slow overload ramp at ss, 0 C and 1.98 V, a supply crossing outside the five corners. The design review table holds each finding, its fix and the run that covers it.
 
 The datasheet (doc/datasheet.rst) gives every row at minimum, typical and maximum over the five corners with the view and run of each figure, and adds the supply rejection, the noise spectrum, the linear range per supply, test-mode timing, the model's parameters and long records, and the flow's results. `make datasheet-runs`, `make tables` and `make plots` refresh its tables and plots from a signoff run.
 

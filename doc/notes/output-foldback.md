@@ -30,6 +30,6 @@ The runs of the next two paragraphs were made on the schematic core of the first
 
 The iphsweep bench gave the same linear range before and after the clamp: 2.85 uA at tt, 1.68 uA at ss_cold and 2.16 uA at ss_hot, and no 1 % compression up to 3.1 uA at ff_cold and ff_hot. The clamp and the hold load OUT with eight small drains, which lowers the phase margin at ff_cold from 55.0 to 54.5 deg (loop bench) and leaves the peaking at ff_hot at 0.57 dB (ac bench). With the re-centred core the linear range is 2.81 uA at tt, 1.65 uA at ss_cold and 2.12 uA at ss_hot (iphsweep on the schematic, make review).
 
-## Open
+## Open, since closed
 
-The quasi-static transfer is still not monotonic just above the source current of S. On the ramp, OUT falls by up to 184 mV (ramp dip, ff_cold) while IN moves down to the conduction level of the clamp, and regains the top level about 2 uA further on. The 20 uA pulse is past that region. A hold that acts closer to the dark level trades directly against the 1 nA leakage limit at 70 C.
+The quasi-static transfer was not monotonic just above the source current of S. On the ramp, OUT fell by up to 184 mV (ff_cold) while IN moved down to the conduction level of the clamp. The early hold of the design note overload-dip closes this case, and the own row overload_ramp_fall holds the fall to 25 mV.

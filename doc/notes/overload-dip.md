@@ -69,4 +69,4 @@ At ff_hot IN reaches 100 mV below dark at 4.79 uA, 0.21 uA before the end of the
 | 10:1   | core / 6        | 0.36            | 9.9 (tt, ss_cold, ff_cold) | 4.87                            |
 | 12:1   | core / 6        | 0.36            | 9.2 (ss_cold)              | not reached                     |
 
-Three supply crossings outside the five corners were run with `--at vdd=`. At ss_cold with 1.98 V the fall below peak is 48.6 mV, against 206 mV without the early hold, because the hold carries only about 60 nA in the dark there. At ff_hot and ff_cold with 1.62 V it is 1.6 and 3.7 mV. Only the benches named here were run. Mismatch, the model bench and the other benches of the configuration were not run with this change.
+Three supply crossings outside the five corners were run with `--at vdd=`. At ss_cold with 1.98 V the fall below peak is 48.6 mV, against 206 mV without the early hold, because the hold carries only about 60 nA in the dark there. At ff_hot and ff_cold with 1.62 V it is 1.6 and 3.7 mV. Only the benches named here were run for the trials. The overload bench now prints the fall below peak itself as ramp_fall_mv, in place of ramp_dip_mv, and the own row overload_ramp_fall holds it to 25 mV at the five corners. The ss, 0 C, 1.98 V case misses that row and is listed in the open items. The whole configuration was then run with the change in `signoff run signoff/sustz.toml`.
