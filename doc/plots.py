@@ -160,13 +160,17 @@ def save(figure, path):
     print(f"{path}: {size} bytes")
 
 
+def plot_spectra(axis, files, column, scale, method):
+    for corner, path in files.items():
+        data = read_columns(path, ["frequency", column])
+        check_rising(path, "frequency", data["frequency"])
+        check_positive(path, column, data[column])
+        getattr(axis, method)(data["frequency"], [value / scale for value in data[column]], label=corner, linewidth=1)
+
+
 def plot_ac(files, label, out):
     figure, (axis,) = new_figure("Transimpedance against frequency", label)
-    for corner, path in files.items():
-        data = read_columns(path, ["frequency", "z"])
-        check_rising(path, "frequency", data["frequency"])
-        check_positive(path, "z", data["z"])
-        axis.semilogx(data["frequency"], [value / 1e3 for value in data["z"]], label=corner, linewidth=1)
+    plot_spectra(axis, files, "z", 1e3, "semilogx")
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("|Z| (kOhm)")
     axis.grid(True, which="both", linewidth=0.3)
@@ -201,12 +205,7 @@ def plot_teststep(files, label, out):
 
 def plot_noise(files, label, out):
     figure, (axis,) = new_figure("Input-referred current noise", label)
-    for corner, path in files.items():
-        data = read_columns(path, ["frequency", "inoise_spectrum"])
-        check_rising(path, "frequency", data["frequency"])
-        check_positive(path, "inoise_spectrum", data["inoise_spectrum"])
-        axis.loglog(data["frequency"], [value / 1e-12 for value in data["inoise_spectrum"]],
-                    label=corner, linewidth=1)
+    plot_spectra(axis, files, "inoise_spectrum", 1e-12, "loglog")
     axis.plot([1e5], [NOISE_LIMIT_PA], marker="v", color="black", linestyle="none",
               label="limit at 100 kHz, 70 C")
     axis.set_xlabel("Frequency (Hz)")
