@@ -35,7 +35,7 @@ other crossing benches read the extraction. Each run was made once on
      - Levels rebuilt from the kit thresholds. MF body at VSS, binding rows
        on 500 nA steps. MS, M3, MD and ML share L = 0.2 um (DR13).
      - ``levels`` bench at the five corners (``make review``) and at the
-       crossings (``make crossings``). B is 0.43 to 0.47 V at the five
+       crossings (``make crossings``). B is 0.42 to 0.46 V at the five
        corners and 0.30 V at worst (sf 0 C 1.62 V). Closed with DR13.
    * - DR2
      - The output follower sources only its bias into Rf, so MS cuts off
@@ -43,11 +43,11 @@ other crossing benches read the extraction. Each run was made once on
      - high
      - I(S) of 3 uA at tt (six mirror units), 2.34 uA at ss_cold.
      - ``iphsweep`` at the five corners (``make review``). 1 % compression
-       at 2.81 uA (tt), 1.65 uA (ss_cold), 2.12 uA (ss_hot), none up to
+       at 2.89 uA (tt), 1.66 uA (ss_cold), 2.14 uA (ss_hot), none up to
        3.1 uA at ff. Above the range the clamp holds OUT (DR10).
-       ``loop`` with 1 uA of DC photocurrent on the extraction: 60.5 deg at
-       tt, 63.4 deg at ss_cold. The model's I(S) - Iph term waits for the
-       model.
+       ``loop`` with 1 uA of DC photocurrent on the extraction: 60.7 deg at
+       tt, 63.2 deg at ss_cold. The model carries I(S) - Iph in its DC
+       transfer and pulse trains (``model`` bench).
    * - DR3
      - The bootstrapped load left out -N gds(sink), which can flip the sign
        of the conductance at B.
@@ -67,7 +67,7 @@ other crossing benches read the extraction. Each run was made once on
      - ``ac`` and ``loop`` in ``signoff run`` on the extraction: peaking
        0.08 to 0.40 dB (worst ff_hot), phase margin 61.9 deg or more (worst
        ff_hot). At the crossings peaking 0.45 dB at most (ss with low
-       passives, 70 C) and phase margin 60.7 deg at least.
+       passives, 70 C) and phase margin 60.6 deg at least.
    * - DR5
      - TEST_EN falling with CLK stopped left INJ_EN, INJ_ON and VALID set.
      - high
@@ -76,7 +76,7 @@ other crossing benches read the extraction. Each run was made once on
      - Icarus bench and reset test (``make sequencer-bench``, 0 failures,
        0 unknowns). The ``teststep`` deck exits with INJ_ON high and CLK
        stopped, and the own row test_exit holds OUT within 1 mV of dark
-       (-0.019 to +0.007 mV at the five corners, -0.035 mV at worst at the
+       (-0.019 to +0.007 mV at the five corners, -0.037 mV at worst at the
        crossings).
    * - DR6
      - The loop could not be opened on the extracted core.
@@ -215,7 +215,7 @@ holds each finding and the run that covers it.
        density of MS, so Y sits at OUT.
      - ``make crossings``, least Vds - Vdsat per case, taken at the top of a
        500 nA pulse and in the dark: see the crossings table below.
-       Every case keeps 179 mV or more, and B stays at 0.30 V or more.
+       Every case keeps 175 mV or more, and B stays at 0.299 V or more.
    * - DR14
      - The flow would time the asynchronous clear against a default input
        delay.
@@ -281,16 +281,17 @@ holds each finding and the run that covers it.
 4 Crossings
 ===========
 
-The crossings of ``make crossings`` are listed below with the least margin of
-M4, MSS, the sink and MG (mV, ``levels`` on the schematic), and the phase
-margin, peaking and noise on the extraction. They were run before the early
-hold of DR18 was added to the clamp and were not repeated after it. The
-overload bench's supply crossings after it are in the design note
-overload-dip.
+The crossings of ``make crossings`` are listed below. M4, MSS, the sink and MG
+give their least Vds - Vdsat in mV, taken at the top of a 500 nA pulse and in
+the dark (``levels`` on the schematic). The phase margin, peaking, noise and
+test-step error come from the extraction. The ramp fall, the clamp leakage at
+the top of the linear range and overload_monotonic (OUT during the 20 uA pulse
+above its linear top) come from ``overload``. The run was made once on
+2026-12-22 with the early hold of DR18 in the clamp.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 10 10 10 10 10 10 10 10
+   :widths: 20 7 6 6 6 6 7 7 7 7 7 7 7
 
    * - Case
      - B dark (V)
@@ -301,90 +302,131 @@ overload-dip.
      - PM (deg)
      - Peaking (dB)
      - Noise (pA/rtHz)
+     - Test step (%)
+     - Ramp fall (mV)
+     - Leak (nA)
+     - Overload (mV)
    * - sf, 0 C, 1.62 V
-     - 0.301
-     - 310
+     - 0.299
+     - 313
      - 323
-     - 185
-     - 255
+     - 183
+     - 253
      - 65.1
      - 0.19
      - 0.452
+     - -0.11
+     - 4.2
+     - 0.05
+     - 56
    * - sf, 70 C, 1.62 V
-     - 0.331
-     - 418
+     - 0.327
+     - 422
      - 430
-     - 179
-     - 271
-     - 64.8
-     - 0.24
-     - 0.503
-   * - fs, 0 C, 1.62 V
-     - 0.557
-     - 194
-     - 203
-     - 428
-     - 511
+     - 175
+     - 267
      - 64.9
+     - 0.25
+     - 0.503
+     - -0.09
+     - 1.9
+     - 0.20
+     - 67
+   * - fs, 0 C, 1.62 V
+     - 0.555
+     - 196
+     - 203
+     - 426
+     - 510
+     - 64.8
      - 0.17
      - 0.477
+     - -0.35
+     - 8.3
+     - 0.00
+     - 36
    * - fs, 70 C, 1.62 V
-     - 0.586
-     - 300
-     - 309
-     - 422
-     - 527
-     - 64.5
-     - 0.21
-     - 0.513
-   * - ff, 70 C, 1.62 V
-     - 0.463
-     - 395
-     - 406
+     - 0.584
      - 303
-     - 404
-     - 65.0
+     - 308
+     - 419
+     - 524
+     - 64.5
+     - 0.22
+     - 0.513
+     - -0.30
+     - 4.5
+     - 0.08
+     - 49
+   * - ff, 70 C, 1.62 V
+     - 0.459
+     - 400
+     - 406
+     - 299
+     - 400
+     - 65.2
      - 0.22
      - 0.501
+     - -0.11
+     - 1.8
+     - 0.20
+     - 60
    * - ss, low passives, 0 C, 1.62 V
-     - 0.435
-     - 214
+     - 0.434
+     - 216
      - 223
-     - 307
-     - 387
-     - 61.3
+     - 306
+     - 386
+     - 61.1
      - 0.37
      - 0.527
+     - -0.33
+     - 8.4
+     - 0.00
+     - 37
    * - ss, low passives, 70 C, 1.62 V
-     - 0.466
-     - 315
+     - 0.464
+     - 318
      - 324
-     - 301
-     - 404
-     - 60.7
+     - 299
+     - 402
+     - 60.6
      - 0.45
      - 0.569
+     - -0.29
+     - 4.8
+     - 0.08
+     - 51
    * - ff, high passives, 0 C, 1.98 V
-     - 0.428
-     - 641
+     - 0.424
+     - 645
      - 654
-     - 305
-     - 382
-     - 68.8
+     - 302
+     - 379
+     - 69.0
      - 0.05
-     - 0.405
+     - 0.404
+     - +0.38
+     - 17.8
+     - 0.12
+     - 239
    * - ff, high passives, 70 C, 1.98 V
-     - 0.454
-     - 753
+     - 0.449
+     - 759
      - 765
-     - 297
-     - 395
-     - 69.1
+     - 292
+     - 390
+     - 69.4
      - 0.08
      - 0.453
+     - +0.05
+     - 6.1
+     - 0.30
+     - 208
 
 The test-step error at the crossings lies between -0.35 and +0.38 %, and the
-test-exit residual within 0.035 mV.
+test-exit residual within 0.037 mV. Every crossing meets the own rows of the
+overload bench.
 
 5 Mismatch
 ==========

@@ -4,7 +4,7 @@
 
 REVIEW_DIR      := build/review
 REVIEW_CORNERS  := tt ss_cold ss_hot ff_cold ff_hot
-REVIEW_BENCHES  := levels ac loop noise teststep
+REVIEW_BENCHES  := levels ac loop noise teststep overload
 # A crossing is section_passives_temperature_supply.
 CROSSINGS       := sf_nom_0_1.62 sf_nom_70_1.62 fs_nom_0_1.62 fs_nom_70_1.62 \
                    ff_nom_70_1.62 ss_low_0_1.62 ss_low_70_1.62 \
