@@ -19,7 +19,7 @@ include mk/flow.mk
 
 # ---- Whole channel at typical --------------------------------------------------
 
-channel: rtl
+channel: rtl layout
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 
 # ---- Sign-off ------------------------------------------------------------------
