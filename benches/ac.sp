@@ -4,7 +4,9 @@
 
 .include fixture_dark.sp
 
-iph    in     0      dc 0 ac 1
+.param iphdc = 0
+
+iph    in     0      dc {iphdc} ac 1
 
 .control
 ac dec 50 100 100meg

@@ -31,7 +31,7 @@ xbias  vdd 0 ibias iclamp                         sustz_bias
 xcore  vdd 0 in fb out ibias                      sustz_core
 xclamp vdd 0 in out iclamp                        sustz_clamp
 xinj   vdd 0 in iref ten inj_en inj_on            sustz_injector
-xseq   vdd 0 clk rst_n ten inj_en inj_on valid    sustz_sequencer
+xseq   vdd 0 clk rst_n ten vdd inj_en inj_on valid sustz_sequencer
 cwire  ibias  0      10f
 cwirec iclamp 0      10f
 

@@ -23,7 +23,7 @@ vrst   rst_s  0      {vdd}
 rrst   rst_s  rst_n  1k
 cvalid valid  0      50f
 
-xseq   vdd 0 clk rst_n ten inj_en inj_on valid    sustz_sequencer
+xseq   vdd 0 clk rst_n ten vdd inj_en inj_on valid sustz_sequencer
 
 * ---- Copy with voltage injection -----------------------------------------------
 

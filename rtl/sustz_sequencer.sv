@@ -7,6 +7,7 @@ module sustz_sequencer (
     input  logic clk,
     input  logic rst_n,
     input  logic test_en,
+    input  logic ready,
     output logic inj_en,
     output logic inj_on,
     output logic valid
@@ -19,8 +20,11 @@ module sustz_sequencer (
     // Asynchronous clear
     // TEST_EN low must clear every flop with the clock stopped. The clear is
     // an always_comb so that it also evaluates once at time zero, which puts
-    // the flops out of X when both inputs start low.
-    always_comb clear_n = rst_n & test_en;
+    // the flops out of X when an input starts low.
+    // READY joins the clear, so the injector stays off until the core has
+    // settled. Steps while the bias filters charge would only disturb IN, and
+    // the first INJ_ON period then starts from the settled dark level.
+    always_comb clear_n = rst_n & test_en & ready;
 
     // Enable synchroniser
     always_ff @(posedge clk or negedge clear_n)

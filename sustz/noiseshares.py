@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# noiseshares.py    device shares of the output noise from ngspice
+# noiseshares.py    device and group shares of the output noise
 # ------------------------------------------------------------------------------
 import argparse
 import re
@@ -47,23 +47,167 @@ def shares(devices, total):
     return sorted(((100 * density ** 2 / total ** 2, name, kind) for (kind, name), density in devices.items()), reverse=True)
 
 
-def cell_resistors(text, cell):
-    """Resistor instances of one subcircuit of a netlist, with their two terminals."""
-    resistors, inside = {}, False
-    for line in text.splitlines():
-        words = line.split("$")[0].split()
-        if not words:
+def cell_devices(text, cell):
+    """Kit devices of one subcircuit by instance name, with their model and nets, and its ports."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    devices, ports, inside, found = {}, set(), False, False
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
             continue
         keyword = words[0].lower()
         if keyword == ".subckt":
             inside = len(words) > 1 and words[1] == cell
+            if inside:
+                found = True
+                ports = {word.lower() for word in words[2:] if "=" not in word}
         elif keyword == ".ends":
             inside = False
-        elif inside and keyword.startswith("x") and any("res_" in word for word in words[3:]):
-            resistors[keyword] = (words[1].lower(), words[2].lower())
+        elif inside and keyword.startswith("x"):
+            models = [index for index, word in enumerate(words) if word.lower().startswith("sky130_fd_pr__")]
+            if not models or models[0] < 3:
+                raise NoiseShareError(f"{cell}: instance {words[0]} names no kit device with its nets")
+            devices[keyword] = (words[models[0]].lower(), [word.lower() for word in words[1:models[0]]])
+    if not found:
+        raise NoiseShareError(f"no subcircuit {cell} in the netlist")
+    return devices, ports
+
+
+def cell_resistors(text, cell):
+    """Resistor instances of one subcircuit of a netlist, with their two terminals."""
+    try:
+        devices, _ = cell_devices(text, cell)
+    except NoiseShareError as error:
+        if "no subcircuit" not in str(error):
+            raise
+        devices = {}
+    resistors = {name: (nets[0], nets[1]) for name, (model, nets) in devices.items() if "res_" in model}
     if not resistors:
         raise NoiseShareError(f"no resistor of {cell} in the netlist")
     return resistors
+
+
+# ---- Device groups -----------------------------------------------------------
+# Core devices are grouped by their terminal nets, because the extraction
+# renumbers them. Resistor segments in series count as one resistor between
+# the nets at the ends of their chain.
+
+GROUPS = ("rf", "mf", "r1", "mg", "load", "m3", "rc", "shift", "m4", "vbp", "vbn", "clamp", "injector", "rest")
+CORE_GROUPS = ("rf", "mf", "r1", "mg", "load", "shift", "m4")
+
+MOS_GROUPS = {
+    # (gate, drain and source): group
+    ("in",    frozenset({"vdd", "a"})):    "mf",
+    ("a",     frozenset({"b", "vss"})):    "mg",
+    ("g",     frozenset({"b", "y"})):      "load",
+    ("g",     frozenset({"g", "y"})):      "load",
+    ("vbn",   frozenset({"g", "vss"})):    "load",
+    ("b",     frozenset({"y", "vss"})):    "m3",
+    ("b",     frozenset({"out", "vss"})):  "shift",
+    ("vbp",   frozenset({"out", "vdd"})):  "shift",
+    ("vbp",   frozenset({"y", "vdd"})):    "m4",
+    ("ibias", frozenset({"ibias", "vdd"})): "vbp",
+    ("vbp",   frozenset({"vbnd", "vdd"})): "vbn",
+    ("vbnd",  frozenset({"vbnd", "vss"})): "vbn",
+    ("fast",  frozenset({"vbnd", "vbn"})): "vbn",
+}
+
+RESISTOR_GROUPS = {
+    frozenset({"out", "fb"}):    "rf",
+    frozenset({"a", "vss"}):     "r1",
+    frozenset({"b", "c"}):       "rc",
+    frozenset({"ibias", "vbp"}): "vbp",
+    frozenset({"vbnd", "vbn"}):  "vbn",
+}
+
+# Blocks beside the core, by instance name in the channel
+BLOCK_GROUPS = {"xbias": "vbp", "xclamp": "clamp", "xinj": "injector"}
+
+SUM_TOLERANCE = 0.01
+
+
+def device_kind(model):
+    if "fet_" in model:
+        return "m"
+    if "res_" in model:
+        return "r"
+    return "c" if "cap_" in model else "other"
+
+
+def core_groups(devices, ports):
+    """Group of every instance of the core, from the nets that it joins."""
+    kinds = {name: device_kind(model) for name, (model, _) in devices.items()}
+
+    # Nets that anything other than a resistor end touches, and the ports
+    fixed = set(ports)
+    for name, (_, nets) in devices.items():
+        fixed.update(nets[2:] if kinds[name] == "r" else nets)
+
+    # Resistor chains through nets that only resistor ends touch
+    parent = {name: name for name, kind in kinds.items() if kind == "r"}
+
+    def root(name):
+        while parent[name] != name:
+            parent[name] = parent[parent[name]]
+            name = parent[name]
+        return name
+
+    joined = defaultdict(list)
+    for name in parent:
+        for net in devices[name][1][:2]:
+            if net not in fixed:
+                joined[net].append(name)
+    for names in joined.values():
+        for other in names[1:]:
+            parent[root(other)] = root(names[0])
+    ends = defaultdict(set)
+    for name in parent:
+        ends[root(name)].update(net for net in devices[name][1][:2] if net in fixed)
+
+    groups = {}
+    for name, (_, nets) in devices.items():
+        if kinds[name] == "r":
+            groups[name] = RESISTOR_GROUPS.get(frozenset(ends[root(name)]), "rest")
+        elif kinds[name] == "m" and len(nets) >= 3:
+            groups[name] = MOS_GROUPS.get((nets[1], frozenset((nets[0], nets[2]))), "rest")
+        else:
+            groups[name] = "rest"
+
+    missing = [group for group in CORE_GROUPS if group not in groups.values()]
+    if missing:
+        raise NoiseShareError(f"no core device found for the groups {', '.join(missing)} (nets renamed?)")
+    return groups
+
+
+def group_shares(devices, total, core, instance):
+    """Share in percent of the output noise power carried by each group."""
+    prefix = instance + "."
+    channel = instance.rsplit(".", 1)[0] + "." if "." in instance else ""
+    powers = dict.fromkeys(GROUPS, 0.0)
+    for (_, name), density in devices.items():
+        if name.startswith(prefix):
+            element = name[len(prefix):].split(".")[0]
+            if element not in core:
+                raise NoiseShareError(f"{name} is in the log but not in the netlist of the core")
+            group = core[element]
+        elif name.startswith(channel):
+            group = BLOCK_GROUPS.get(name[len(channel):].split(".")[0], "rest")
+        else:
+            group = "rest"
+        powers[group] += density ** 2
+
+    shares = {group: 100 * power / total ** 2 for group, power in powers.items()}
+    covered = sum(shares.values())
+    if abs(covered - 100) > 100 * SUM_TOLERANCE:
+        raise NoiseShareError(f"device contributions add up to {covered:.2f} % of the total (truncated log?)")
+    return shares
 
 
 def main(argv=None):
@@ -80,7 +224,8 @@ def main(argv=None):
         with open(arguments.log) as stream:
             devices, total = read_log(stream.read())
         with open(arguments.netlist) as stream:
-            resistors = cell_resistors(stream.read(), arguments.cell)
+            netlist = stream.read()
+        resistors = cell_resistors(netlist, arguments.cell)
 
         # A dummy segment with both ends on one net makes no output noise.
         prefix = arguments.instance + "."
@@ -95,6 +240,9 @@ def main(argv=None):
             raise NoiseShareError(f"poly resistors without thermal noise: {', '.join(sorted(silent))}")
         if not any(kind == "r" and instance(name) in feedback for kind, name in devices):
             raise NoiseShareError(f"no noise from a resistor on {arguments.output} of {arguments.instance}")
+
+        grouped = group_shares(devices, total, core_groups(*cell_devices(netlist, arguments.cell)),
+                               arguments.instance)
     except (OSError, NoiseShareError) as error:
         print(f"noiseshares: {error}", file=sys.stderr)
         return 1
@@ -102,6 +250,10 @@ def main(argv=None):
     print(f"# output noise {total * 1e9:.2f} nV/rtHz, shares of its power")
     for share, name, _ in shares(devices, total)[:arguments.top]:
         print(f"#   {name:<40} {share:6.2f} %")
+
+    print("# shares by device group, fingers and segments together")
+    for group in GROUPS:
+        print(f"share_{group}_pct = {grouped[group]:.2f}")
     return 0
 
 

@@ -11,6 +11,7 @@ module sustz_sequencer_tb;
     logic clk     = 1'b0;
     logic rst_n   = 1'b0;
     logic test_en = 1'b0;
+    logic ready   = 1'b0;
     logic inj_en, inj_on, valid;
 
     int failures = 0;
@@ -19,6 +20,7 @@ module sustz_sequencer_tb;
         .clk     (clk),
         .rst_n   (rst_n),
         .test_en (test_en),
+        .ready   (ready),
         .inj_en  (inj_en),
         .inj_on  (inj_on),
         .valid   (valid)
@@ -29,13 +31,13 @@ module sustz_sequencer_tb;
     // two edges later, and every output is a function of that count alone.
     int unsigned edges = 0;
 
-    always @(posedge clk or negedge rst_n or negedge test_en)
-        if (!rst_n || !test_en) edges = 0;
+    always @(posedge clk or negedge rst_n or negedge test_en or negedge ready)
+        if (!rst_n || !test_en || !ready) edges = 0;
         else if (edges < 1_000_000) edges = edges + 1;
 
     function automatic logic [2:0] model_outputs();
         int unsigned phase;
-        if (!rst_n || !test_en || edges < 2) return 3'b000;
+        if (!rst_n || !test_en || !ready || edges < 2) return 3'b000;
         phase = edges - 2;
         return {1'b1, 1'(phase / 32 % 2), 1'(phase >= 64)};
     endfunction
@@ -62,11 +64,12 @@ module sustz_sequencer_tb;
     endtask
 
     // ---- Edge times ----------------------------------------------------------
-    realtime inj_en_rise, valid_rise;
+    realtime inj_en_rise, valid_rise, ready_rise;
     realtime on_rises[$], on_falls[$];
 
     always @(posedge inj_en) inj_en_rise = $realtime;
     always @(posedge valid)  valid_rise  = $realtime;
+    always @(posedge ready)  ready_rise  = $realtime;
     always @(posedge inj_on) on_rises.push_back($realtime);
     always @(negedge inj_on) on_falls.push_back($realtime);
 
@@ -91,12 +94,15 @@ module sustz_sequencer_tb;
 
         $timeformat(-9, 3, "", 0);
 
-        // Power-up and reset
+        // Power-up and reset, the core not yet ready
         #1 expect_idle("power-up");
         run_clocks(4);
         rst_n = 1'b1;
         run_clocks(4);
         expect_idle("idle after reset");
+        ready = 1'b1;
+        run_clocks(4);
+        expect_idle("idle with READY, test mode off");
 
         // Normal entry and steady toggling
         on_rises.delete();
@@ -209,6 +215,74 @@ module sustz_sequencer_tb;
         #(HALF_PERIOD - 1);
         run_clocks(70);
         check(valid === 1'b1, "late entry reaches VALID");
+
+        // READY late after TEST_EN, as at a power-up in test mode
+        test_en = 1'b0;
+        ready   = 1'b0;
+        #(HALF_PERIOD / 2) test_en = 1'b1;
+        #(HALF_PERIOD / 2);
+        run_clocks(150);
+        expect_idle("TEST_EN without READY");
+        #(HALF_PERIOD / 3) ready = 1'b1;
+        #(HALF_PERIOD * 2 / 3);
+        run_clocks(1);
+        check(inj_en === 1'b0, "READY goes through the synchroniser");
+        run_clocks(100);
+        check(inj_en_rise - ready_rise > PERIOD && inj_en_rise - ready_rise < 2 * PERIOD,
+              "INJ_EN two edges after READY");
+        check(valid_rise - inj_en_rise == 64 * PERIOD, "late READY, VALID a full INJ_ON period after INJ_EN");
+
+        // READY dropping mid-count, INJ_ON high, clock stopped
+        test_en = 1'b0;
+        run_clocks(2);
+        #(HALF_PERIOD / 2) test_en = 1'b1;
+        #(HALF_PERIOD / 2);
+        run_clocks(40);
+        check(inj_on === 1'b1 && valid === 1'b0, "mid-count, INJ_ON high before VALID");
+        clocking_checks = 1'b0;
+        #(HALF_PERIOD / 3) ready = 1'b0;
+        #1 expect_idle("READY low mid-count, no clock");
+        #1000 expect_idle("READY low mid-count, 1 us later");
+        clocking_checks = 1'b1;
+        run_clocks(20);
+        expect_idle("READY held low");
+        #(HALF_PERIOD / 2) ready = 1'b1;
+        #(HALF_PERIOD / 2);
+        run_clocks(1);
+        check(inj_en === 1'b0, "READY back, nothing before the synchroniser");
+        run_clocks(100);
+        check(valid_rise - inj_en_rise == 64 * PERIOD, "READY back, VALID a full INJ_ON period after INJ_EN");
+
+        // READY dropping after VALID, as when the bias dies
+        run_clocks(3);
+        check(valid === 1'b1, "VALID before READY drops");
+        #(HALF_PERIOD / 2) ready = 1'b0;
+        #1 expect_idle("READY low after VALID, no clock");
+        #(HALF_PERIOD / 2 - 1);
+        run_clocks(5);
+        expect_idle("READY low after VALID, clock running");
+
+        // READY and TEST_EN together
+        #(HALF_PERIOD / 2) test_en = 1'b0;
+        #(HALF_PERIOD / 2);
+        run_clocks(3);
+        #(HALF_PERIOD / 2);
+        test_en = 1'b1;
+        ready   = 1'b1;
+        #(HALF_PERIOD / 2);
+        run_clocks(1);
+        check(inj_en === 1'b0, "READY with TEST_EN, nothing before the synchroniser");
+        run_clocks(100);
+        check(inj_en_rise - ready_rise > PERIOD && inj_en_rise - ready_rise < 2 * PERIOD,
+              "READY with TEST_EN, INJ_EN two edges later");
+        check(valid_rise - inj_en_rise == 64 * PERIOD, "READY with TEST_EN, VALID a full INJ_ON period after INJ_EN");
+
+        // READY and TEST_EN falling together with the clock stopped
+        clocking_checks = 1'b0;
+        #(HALF_PERIOD / 3);
+        test_en = 1'b0;
+        ready   = 1'b0;
+        #1 expect_idle("READY and TEST_EN low together, no clock");
 
         $display("failures = %0d", failures);
         $finish;

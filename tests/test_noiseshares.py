@@ -11,6 +11,8 @@ CASES     = Path(__file__).resolve().parent / "cases"
 CASE      = CASES / "noise_log.txt"
 NETLIST   = CASES / "noise_cells.spice"
 EXTRACTED = CASES / "noise_cells_extracted.spice"
+GROUPS    = CASES / "noise_groups.spice"
+GROUP_LOG = CASES / "noise_groups_log.txt"
 
 
 def run(tmp_path, text, netlist=NETLIST):
@@ -63,7 +65,7 @@ def test_silent_resistor_outside_the_cell_fails(tmp_path, capsys):
 
 
 def test_extracted_feedback_segment_found(tmp_path):
-    text = CASE.read_text().replace(".xrf.", ".x24.x0.").replace(".xr1.", ".x25.x0.")
+    text = CASE.read_text().replace(".xrf.", ".x24.x0.").replace(".xr1.", ".x26.x0.").replace(".xmg.", ".x2.")
     text += "onoise_r.xdut.xcore.x11.x0.rbody = 0.000000e+00\n"
     assert run(tmp_path, text, EXTRACTED) == 0
 
@@ -91,3 +93,71 @@ def test_garbled_value_fails():
     text = CASE.read_text().replace("= 6.000000e-08\nonoise.m", "= 6.0e-0x8\nonoise.m", 1)
     with pytest.raises(noiseshares.NoiseShareError, match="unreadable"):
         noiseshares.read_log(text)
+
+
+# ---- Device groups -------------------------------------------------------------
+
+GROUP_ANSWER = {"rf": 30, "mf": 10, "r1": 5, "mg": 15, "load": 10, "m3": 2, "rc": 3, "shift": 5, "m4": 4,
+                "vbp": 6, "vbn": 4, "clamp": 2, "injector": 1, "rest": 3}
+
+
+def grouped(log_text, netlist_text):
+    devices, total = noiseshares.read_log(log_text)
+    core = noiseshares.core_groups(*noiseshares.cell_devices(netlist_text, "sustz_core"))
+    return noiseshares.group_shares(devices, total, core, "xdut.xcore")
+
+
+def test_groups_of_an_extracted_core():
+    shares = grouped(GROUP_LOG.read_text(), GROUPS.read_text())
+    assert set(shares) == set(GROUP_ANSWER)
+    for group, share in GROUP_ANSWER.items():
+        assert shares[group] == pytest.approx(share, abs=1e-6), group
+
+
+def test_groups_of_a_schematic_core():
+    shares = grouped(CASE.read_text(), NETLIST.read_text())
+    assert shares["mg"] == pytest.approx(36.0, abs=0.01)
+    assert shares["rf"] == pytest.approx(36.0, abs=0.01)
+    assert shares["r1"] == pytest.approx(28.0, abs=0.01)
+    assert sum(shares.values()) == pytest.approx(100.0, abs=0.05)
+
+
+def test_group_figures_printed(tmp_path, capsys):
+    assert run(tmp_path, GROUP_LOG.read_text(), GROUPS) == 0
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        if not line.startswith("#"):
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    assert figures == {f"share_{group}_pct": pytest.approx(share, abs=0.01) for group, share in GROUP_ANSWER.items()}
+
+
+def test_segments_of_one_resistor_count_once():
+    devices, _ = noiseshares.cell_devices(GROUPS.read_text(), "sustz_core")
+    core = noiseshares.core_groups(devices, set())
+    assert core["x3"] == core["x4"] == "rf"
+    assert core["x7"] == "rest"
+
+
+def test_truncated_group_log_fails():
+    text = "\n".join(line for line in GROUP_LOG.read_text().splitlines() if ".x2." not in line)
+    with pytest.raises(noiseshares.NoiseShareError, match="add up"):
+        grouped(text, GROUPS.read_text())
+
+
+def test_garbled_device_line_fails():
+    netlist = GROUPS.read_text().replace("X2 b a VSS VSS sky130_fd_pr__nfet_01v8", "X2 b a VSS VSS")
+    with pytest.raises(noiseshares.NoiseShareError, match="X2"):
+        grouped(GROUP_LOG.read_text(), netlist)
+
+
+def test_renamed_core_net_fails():
+    netlist = GROUPS.read_text().replace("X0 a IN VDD", "X0 a in_buffered VDD")
+    with pytest.raises(noiseshares.NoiseShareError, match="mf"):
+        grouped(GROUP_LOG.read_text(), netlist)
+
+
+def test_log_of_another_netlist_fails(tmp_path, capsys):
+    text = GROUP_LOG.read_text().replace(".xcore.x29.", ".xcore.x99.")
+    assert run(tmp_path, text, GROUPS) == 1
+    assert "x99" in capsys.readouterr().err

@@ -29,7 +29,7 @@ rrst    rst_src rst_n   1k
 rte     te_src  test_en 1k
 
 * ---- Test path -----------------------------------------------------------------
-xseq    vdd 0 clk rst_n test_en inj_en inj_on valid sustz_sequencer
+xseq    vdd 0 clk rst_n test_en vdd inj_en inj_on valid sustz_sequencer
 xinj    vdd 0 in iref test_en inj_en inj_on sustz_injector
 cvalid  valid   0       50f
 
