@@ -9,6 +9,10 @@
 * With t_power above zero, VDD and RST_N ramp from 0 V over tramp first, the
 * tester current starts 1 us after the ramp, and every event above moves
 * later by t_power.
+* With powerup_en at 1, TEST_EN rises with VDD and CLK runs from the start of
+* the ramp. The sequencer then waits for READY, the steps after VALID run until
+* TEST_EN falls at t_exit_en with CLK stopped, and the bench-source step
+* follows 3 us later.
 
 .include ../circuits/sustz_channel.sp
 
@@ -17,27 +21,42 @@
 .param t_exit = 25u
 .param t_power = 0
 .param tramp = 2u
-.param v_start = {t_power > 0 ? 0 : vdd}
-.param i_start = {t_power > 0 ? 0 : iref_test}
+.param powerup_en = 0
+.param t_exit_en = 56u
+.param v_start = {t_power > 0 || powerup_en > 0 ? 0 : vdd}
+.param i_start = {t_power > 0 || powerup_en > 0 ? 0 : iref_test}
+
+* ---- Schedule of the case ------------------------------------------------------
+
+.param t_test_end = {powerup_en > 0 ? t_exit_en : t_power + t_exit}
+.param t_bench = {powerup_en > 0 ? t_exit_en + 3u : t_power + 1u}
+.param t_enable = {powerup_en > 0 ? 1n : t_power + 4u}
+.param t_clock = {powerup_en > 0 ? 0 : t_power}
+.param clocks = {floor((t_test_end - t_clock) / 125n + 0.5)}
+.param t_stop = {t_test_end + (powerup_en > 0 ? 8u : 2u)}
+.param t_dark = {powerup_en > 0 ? t_stop - 0.5u : t_power + 0.5u}
 .csparam t_power = {t_power}
+.csparam t_test_end = {t_test_end}
+.csparam t_stop = {t_stop}
+.csparam t_dark = {t_dark}
 
 * ---- Supply, photodiode and load -----------------------------------------------
 
 vdd    vdd    0      pwl(0 {v_start} {tramp} {vdd})
 cpd    in     0      1p
 cload  out    0      200f
-iph    in     0      pulse(0 {iph_step} {t_power + 1u} 20n 20n 1.98u 100u)
-vctl   ctl    0      pulse(0 1 {t_power + 1u} 20n 20n 1.98u 100u)
+iph    in     0      pulse(0 {iph_step} {t_bench} 20n 20n 1.98u 100u)
+vctl   ctl    0      pulse(0 1 {t_bench} 20n 20n 1.98u 100u)
 
 * ---- Tester --------------------------------------------------------------------
-* The 500 nA reference runs into 30 pF of pad and cable. The clock stops after
-* 200 cycles, on the edge where TEST_EN falls.
+* The 500 nA reference runs into 30 pF of pad and cable. The clock stops on the
+* edge where TEST_EN falls, 200 cycles after it starts in the standard case.
 
 iref   vdd    iref   pwl(0 {i_start} {tramp + 1u} {i_start} {tramp + 1.02u} {iref_test})
 ciref  iref   0      30p
-vten   ten_s  0      pwl(0 0 {t_power + 4u} 0 {t_power + 4.002u} {vdd} {t_power + t_exit} {vdd} {t_power + t_exit + 2n} 0)
+vten   ten_s  0      pwl(0 0 {t_enable} 0 {t_enable + (powerup_en > 0 ? tramp - 1n : 2n)} {vdd} {t_test_end} {vdd} {t_test_end + 2n} 0)
 rten   ten_s  ten    1k
-vclk   clk_s  0      pulse(0 {vdd} {t_power} 2n 2n 60.5n 125n 200)
+vclk   clk_s  0      pulse(0 {vdd} {t_clock} 2n 2n 60.5n 125n {clocks})
 rclk   clk_s  clk    1k
 vrst   rst_s  0      pwl(0 {v_start} {tramp} {vdd})
 rrst   rst_s  rst_n  1k
@@ -47,14 +66,15 @@ xdut   vdd 0 in out iref ten clk rst_n valid sustz_channel
 
 .control
 save v(out) v(ctl) v(valid) v(xdut.inj_on) v(xdut.inj_en)
-let t_stop = t_power + 27u
 tran 100n $&t_stop
 
-let dark_from = t_power + 0.5u
-let dark_to = t_power + 0.95u
-let settled_from = t_power + 26.5u
-meas tran dark avg v(out) from=$&dark_from to=$&dark_to
-meas tran settled avg v(out) from=$&settled_from to=$&t_stop
+* The dark level comes before the sequence, or at the end of the record when
+* the bench step follows the exit.
+let dark_to = t_dark + 0.45u
+let settled_from = t_test_end + 1.5u
+let settled_to = t_test_end + 2u
+meas tran dark avg v(out) from=$&t_dark to=$&dark_to
+meas tran settled avg v(out) from=$&settled_from to=$&settled_to
 meas tran t_valid when v(valid)=0.9 rise=1
 let exit_residual_mv = (settled - dark) / 1m
 let valid_us = (t_valid - t_power) / 1u

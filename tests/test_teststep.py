@@ -112,3 +112,127 @@ def test_spice_number(text, seconds):
 def test_spice_number_garbled_fails(text):
     with pytest.raises(Exception):
         teststep.spice_number(text)
+
+
+# ---- Every step judged ---------------------------------------------------------
+
+def record_steps(first_z, second_z, bench_z=200e3):
+    """The standard record with unequal steps after VALID (a rise at 16.25 us, a fall at 20.25 us)."""
+    time = np.arange(0, 27e-6, 5e-9)
+    first, second = first_z * CURRENT, second_z * CURRENT
+    edges = [1e-6, 3e-6, 8.25e-6, 12.25e-6, 16.25e-6, 20.25e-6]
+    levels = [1.2, 1.2 + bench_z * CURRENT, 1.2, 1.3, 1.2, 1.2 + first, 1.2 + first - second]
+    columns = record(bench_z, bench_z)
+    columns["v(out)"] = rc_response(time, edges, levels)
+    return columns
+
+
+@pytest.mark.parametrize("first_z, second_z, expected", [
+    (200e3, 186e3, -7.0),
+    (186e3, 200e3, -7.0),
+    (214e3, 194e3, 7.0),
+    (194e3, 214e3, 7.0),
+])
+def test_worst_step_in_both_orders(first_z, second_z, expected):
+    bench, test, error = teststep.error_pct(record_steps(first_z, second_z), CURRENT, 4e-6, 24e-6)
+    assert bench == pytest.approx(200e3, rel=1e-3)
+    assert test == pytest.approx(0.5 * (first_z + second_z), rel=1e-3)
+    assert error == pytest.approx(expected, abs=0.05)
+
+
+def test_bad_step_hidden_by_the_mean_fails_the_limit():
+    # +12 % and -8 % average to +2 %, but one step is over 10 %
+    _, test, error = teststep.error_pct(record_steps(224e3, 184e3), CURRENT, 4e-6, 24e-6)
+    assert test == pytest.approx(204e3, rel=1e-3)
+    assert error == pytest.approx(12.0, abs=0.05)
+
+
+def test_every_step_printed(tmp_path, capsys):
+    columns = record_steps(200e3, 186e3)
+    path = tmp_path / "teststep.txt"
+    names = list(columns)
+    np.savetxt(path, np.column_stack([columns[name] for name in names]), header=" ".join(names), comments="")
+    assert teststep.main([str(path), "--current", "500e-9", "--bench-stop", "4e-6", "--test-stop", "24e-6"]) == 0
+    output = capsys.readouterr().out
+    assert "steps = 2" in output
+    assert "error_pct = -7" in output
+
+
+# ---- Bench step after the test exit --------------------------------------------
+# Power-up with TEST_EN high: VALID at 20.25 us, INJ_ON edges every 4 us from
+# 16.25 us, the exit at 34.25 us where VALID and INJ_ON fall, then the bench
+# pulse from 37.25 to 39.25 us.
+
+EXIT = 34.25e-6
+
+
+def record_powerup(bench_z, steps_z, stop=42.25e-6):
+    time = np.arange(0, stop, 5e-9)
+    dark = 1.2
+    edges = [16.25e-6, 20.25e-6, 24.25e-6, 28.25e-6, 32.25e-6, EXIT, 37.25e-6, 39.25e-6]
+    first, second, third = (z * CURRENT for z in steps_z)
+    levels = [dark, dark + 0.3, dark, dark + first, dark + first - second, dark + first - second + third, dark,
+              dark + bench_z * CURRENT, dark]
+    out = rc_response(time, edges, levels)
+
+    injector = np.zeros_like(time)
+    for rise in (16.25e-6, 24.25e-6, 32.25e-6):
+        injector[(time >= rise) & (time < min(rise + 4e-6, EXIT))] = 1.8
+    valid = np.where((time >= 20.25e-6) & (time < EXIT), 1.8, 0.0)
+    control = ((time >= 37.25e-6) & (time < 39.25e-6)).astype(float)
+    return {"time": time, "v(out)": out, "v(ctl)": control, "v(valid)": valid, "v(xdut.inj_on)": injector}
+
+
+def test_bench_after_exit_known_answer():
+    columns = record_powerup(200e3, (190e3, 190e3, 150e3))
+    bench, test, error, errors = teststep.error_pct(columns, CURRENT, bench_after_exit=True, details=True)
+    assert bench == pytest.approx(200e3, rel=1e-3)
+    assert test == pytest.approx(190e3, rel=1e-3)
+    assert error == pytest.approx(-5.0, abs=0.05)
+    # the rise at 32.25 us cannot settle before the exit, so it is left out
+    assert len(errors) == 2
+
+
+@pytest.mark.parametrize("steps_z, expected", [
+    ((420e3, 200e3, 200e3), 110.0),
+    ((200e3, 420e3, 200e3), 110.0),
+])
+def test_bench_after_exit_first_and_second_steps_judged(steps_z, expected):
+    _, _, error = teststep.error_pct(record_powerup(200e3, steps_z), CURRENT, bench_after_exit=True)
+    assert error == pytest.approx(expected, abs=0.1)
+
+
+def test_bench_after_exit_without_exit_fails():
+    columns = record_powerup(200e3, (200e3, 200e3, 200e3))
+    columns["v(valid)"] = np.where(columns["time"] >= 20.25e-6, 1.8, 0.0)
+    with pytest.raises(StepGainError, match="never falls"):
+        teststep.error_pct(columns, CURRENT, bench_after_exit=True)
+
+
+def test_bench_after_exit_truncated_fails():
+    columns = record_powerup(200e3, (200e3, 200e3, 200e3), stop=40e-6)
+    with pytest.raises(StepGainError):
+        teststep.error_pct(columns, CURRENT, bench_after_exit=True)
+
+
+def test_bench_after_exit_valid_too_late_fails():
+    columns = record_powerup(200e3, (200e3, 200e3, 200e3))
+    columns["v(valid)"] = np.where((columns["time"] >= 29e-6) & (columns["time"] < EXIT), 1.8, 0.0)
+    with pytest.raises(StepGainError):
+        teststep.error_pct(columns, CURRENT, bench_after_exit=True)
+
+
+def test_standard_windows_need_their_stops():
+    with pytest.raises(StepGainError, match="stop times"):
+        teststep.error_pct(record(200e3, 200e3), CURRENT)
+
+
+@pytest.mark.parametrize("text, value", [("0", False), ("1", True), ("1.0", True), ("0.0", False)])
+def test_switch(text, value):
+    assert teststep.switch(text) is value
+
+
+@pytest.mark.parametrize("text", ["2", "0.5", "yes"])
+def test_switch_garbled_fails(text):
+    with pytest.raises(Exception):
+        teststep.switch(text)
