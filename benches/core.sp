@@ -13,7 +13,7 @@ cpd    in     0      1p
 cload  out    0      200f
 iph    in     0      dc 0 ac 1
 
-xdut   vdd 0 in in out ibias sustz_core
+xdut   vdd 0 in in out ibias ready sustz_core
 
 .control
 ac dec 50 100 100meg

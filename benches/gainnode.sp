@@ -28,7 +28,7 @@ cvalid valid  0      50f
 * ---- Core with the loop opened for AC ------------------------------------------
 
 xbias  vdd 0 ibias iclamp                         sustz_bias
-xcore  vdd 0 in fb out ibias                      sustz_core
+xcore  vdd 0 in fb out ibias ready                sustz_core
 xclamp vdd 0 in out iclamp                        sustz_clamp
 xinj   vdd 0 in iref ten inj_en inj_on            sustz_injector
 xseq   vdd 0 clk rst_n ten inj_en inj_on valid    sustz_sequencer

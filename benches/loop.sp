@@ -31,7 +31,7 @@ cpd_v  in_v   0      1p
 iph_v  in_v   0      {iphdc}
 cout_v out_v  0      200f
 xbi_v  vdd 0 ibias_v iclamp_v                     sustz_bias
-xco_v  vdd 0 in_v fb_v out_v ibias_v              sustz_core
+xco_v  vdd 0 in_v fb_v out_v ibias_v ready_v      sustz_core
 xcl_v  vdd 0 in_v out_v iclamp_v                  sustz_clamp
 xin_v  vdd 0 in_v iref ten inj_en inj_on          sustz_injector
 cw_v   ibias_v 0     10f
@@ -44,7 +44,7 @@ cpd_i  in_i   0      1p
 iph_i  in_i   0      {iphdc}
 cout_i out_i  0      200f
 xbi_i  vdd 0 ibias_i iclamp_i                     sustz_bias
-xco_i  vdd 0 in_i fb_i out_i ibias_i              sustz_core
+xco_i  vdd 0 in_i fb_i out_i ibias_i ready_i      sustz_core
 xcl_i  vdd 0 in_i out_i iclamp_i                  sustz_clamp
 xin_i  vdd 0 in_i iref ten inj_en inj_on          sustz_injector
 cw_i   ibias_i 0     10f

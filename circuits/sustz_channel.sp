@@ -11,7 +11,7 @@
 .subckt sustz_channel VDD VSS IN OUT IREF_TEST TEST_EN CLK RST_N VALID
 
 xbias  VDD VSS IBIAS ICLAMP                              sustz_bias
-xcore  VDD VSS IN IN OUT IBIAS                           sustz_core
+xcore  VDD VSS IN IN OUT IBIAS READY                     sustz_core
 xclamp VDD VSS IN OUT ICLAMP                             sustz_clamp
 xinj   VDD VSS IN IREF_TEST TEST_EN INJ_EN INJ_ON        sustz_injector
 xseq   VDD VSS CLK RST_N TEST_EN INJ_EN INJ_ON VALID     sustz_sequencer

@@ -5,7 +5,7 @@
 * FB is the IN end of Rf and Cf. The channel joins it to IN; the loop bench
 * opens that joint with its probe.
 
-.subckt sustz_core VDD VSS IN FB OUT IBIAS
+.subckt sustz_core VDD VSS IN FB OUT IBIAS READY
 
 * ---- Bias branches -------------------------------------------------------------
 * One pfet unit (w=4 l=2) is the mirror cell for every PMOS source, at
@@ -33,6 +33,11 @@ xct    T     VSS             sky130_fd_pr__cap_mim_m3_1 w=20 l=20               
 xmtip  FAST  T     VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter, long L limits the crowbar
 xmtin  FAST  T     VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter
 xmby   VBND  FAST  VBN  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bypass, 1 fF of gate, 0.4 mV on VBN at turn-off
+
+* ---- Ready output --------------------------------------------------------------
+
+xmrp   READY FAST  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter on FAST
+xmrn   READY FAST  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- Input follower F ----------------------------------------------------------
 

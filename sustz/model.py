@@ -405,7 +405,7 @@ def blocks(tag, feedback):
     """The channel's leaf blocks with FB on the node named feedback, test mode off."""
     return f"""
 xbi{tag}  vdd 0 ibias{tag} iclamp{tag}                  sustz_bias
-xco{tag}  vdd 0 in{tag} {feedback} out{tag} ibias{tag}  sustz_core
+xco{tag}  vdd 0 in{tag} {feedback} out{tag} ibias{tag} ready{tag}  sustz_core
 xcl{tag}  vdd 0 in{tag} out{tag} iclamp{tag}            sustz_clamp
 xin{tag}  vdd 0 in{tag} iref{tag} ten low low           sustz_injector
 cwb{tag}  ibias{tag}  0 10f
