@@ -14,11 +14,12 @@ xbias  VDD VSS IBIAS ICLAMP                              sustz_bias
 xcore  VDD VSS IN IN OUT IBIAS READY                     sustz_core
 xclamp VDD VSS IN OUT ICLAMP                             sustz_clamp
 xinj   VDD VSS IN IREF_TEST TEST_EN INJ_EN INJ_ON        sustz_injector
-xseq   VDD VSS CLK RST_N TEST_EN VDD INJ_EN INJ_ON VALID sustz_sequencer
+xseq   VDD VSS CLK RST_N TEST_EN READY INJ_EN INJ_ON VALID sustz_sequencer
 
 * ---- Estimated wire loads ------------------------------------------------------
 
 cw_ibias  IBIAS  VSS 10f
 cw_iclamp ICLAMP VSS 10f
+cw_ready  READY  VSS 10f
 
 .ends sustz_channel
