@@ -44,10 +44,6 @@ def valid_edges(time, valid):
     return float(rising[0]), (float(falling[0]) if len(falling) else None)
 
 
-def valid_rise(time, valid):
-    return valid_edges(time, valid)[0]
-
-
 def step_errors(bench, test, current):
     """Error in percent of every test step against the bench-source transimpedance."""
     return 100 * (test.relative / current / bench.transimpedance - 1)
