@@ -104,3 +104,5 @@ The hold carries more current in the dark, so the channel draws more. The other 
 | iphsweep | linear_range (uA) | ss_hot  | 2.143   | 2.178   |
 
 At ff_cold and ff_hot the sweep stays within 1 % up to 3.1 uA before and after. The hold adds current at OUT only, so the transimpedance in the linear range is unchanged and the linear range grows slightly. The clamp's current could not be cut below its previous value without losing the pulse rows (the 16:1 trial with 0.125 uA tails drew less than before and missed monotonic_mv by 2.3 mV).
+
+With model checking on, an operating point of the channel deck gave 55 warnings at ff_hot and 1.98 V and 4 at ss_cold and 1.62 V, against 56 and 4 with the previous clamp, so the new sizes add none (the warnings do not name their instances). `signoff run signoff/sustz.toml` then ended SIGNOFF PASS with every row met, overload_monotonic at 3.80 mV (ff_cold), overload_ramp_fall at 0.15 mV (ss_cold, 1.62 V) and overload_recovery at 0.41 mV (ff_hot).
