@@ -17,3 +17,7 @@ The second is the tester pin. IREF_TEST may be applied only once VDD is up, and 
 The sequencer has an input READY from the core's start-up timer, which joins RST_N and TEST_EN in its asynchronous clear. INJ_EN rises two clock edges after READY and VALID a full INJ_ON period later. VALID now rises 20.6 to 29.1 us after the ramp start at the five corners (same run). With the tester pin cut to 1 pF in a copy of the run deck, every step after VALID is within 0.33 % at tt (6 steps) and 0.13 % at ss_cold (5 steps), while the same copy with READY tied to VDD gives the +291 % above.
 
 The pin is not fixed, so test_step_powerup_en misses at every corner. Either the injector must bring its diode node up quickly once VDD and TEST_EN are high (for example a precharge that releases near the diode level), or a second ready signal that senses the diode node must join READY before the sequencer counts. Until then, IREF_TEST must be applied about 60 us before the steps are read, which the row test_step_powerup already covers with TEST_EN 83 us after the ramp.
+
+## Pin boost
+
+The injector now charges the tester pin itself while TEST_EN is high, with a boost that fades below the diode's level (note Tester pin boost in the injector). test_step_powerup_en is met at the five corners, from -3.33 % at ss_hot to +0.553 % at ff_cold (same command, schematic). The boost does not gate VALID, so a tester current applied long after VDD is still not waited for.
