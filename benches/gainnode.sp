@@ -51,11 +51,11 @@ bdrain dcopy  0      v = v(xcore.b)
 ldrain dcopy  pdrain 1e9
 cdrain pdrain 0      1
 vplain pdrain pd     dc 0 ac 1
-xpl1   pd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpl2   pd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpl3   pd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpl4   pd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpl5   pd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpl1   pd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xpl2   pd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xpl3   pd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xpl4   pd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xpl5   pd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * ---- Replicas of MG and one sink unit at the core's operating point -----------
 * The extracted core has renumbered devices, so gm and gds are read from bench
@@ -68,7 +68,7 @@ cga    ga     0      1
 bgb    gbcopy 0      v = v(xcore.b)
 lgb    gbcopy gb     1e9
 cgb    gb     0      1
-xrepg  gb ga 0 0 sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xrepg  gb ga 0 0 sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 bgn    gncopy 0      v = v(xcore.vbn)
 rgn    gncopy gn     1g
@@ -76,16 +76,21 @@ cgn    gn     0      1
 bgg    ggcopy 0      v = v(xcore.g)
 lgg    ggcopy gg     1e9
 cgg    gg     0      1
-xreps  gg gn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreps  gg gn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
 ac lin 1 10 10
 let gm_g = @m.xrepg.msky130_fd_pr__nfet_01v8[gm]
 let gds_g = @m.xrepg.msky130_fd_pr__nfet_01v8[gds]
-let gds_sink = 5 * @m.xreps.msky130_fd_pr__nfet_01v8[gds]
+let id_g = @m.xrepg.msky130_fd_pr__nfet_01v8[id]
+let id_unit = @m.xreps.msky130_fd_pr__nfet_01v8[id]
+let gds_unit = @m.xreps.msky130_fd_pr__nfet_01v8[gds]
 let gb_ns = -real(gm_g * v(xcore.a) / v(xcore.b)) / 1n
 let gb_plain_ns = (real(gds_g) + abs(real(i(vplain)))) / 1n
-let sink_ratio = real(gds_sink / gds_g)
+
+* N gds of the whole sink is I(ML) gds/ID of one unit, whatever the unit count,
+* because I(ML) = N I(MD) and the sink carries I(MD).
+let sink_ratio = real(id_g * gds_unit / id_unit / gds_g)
 let dc_gain_db = db(v(xcore.b) / v(xcore.a))
 print gb_ns gb_plain_ns sink_ratio dc_gain_db
 rusage time

@@ -5,12 +5,25 @@
 .include ../circuits/sustz_channel.sp
 
 .param tramp = 2u
+.param dip   = 0
+
+* ---- Supply dip ----------------------------------------------------------------
+* With dip = 1, VDD falls to 0.5 V in 1 us once the channel has settled, stays
+* there 10 us and returns in 1 us. Otherwise the dip lies past the end of the
+* run.
+
+.param tdown = {dip > 0.5 ? tramp + 40u : 1}
+.param tback = {tdown + 12u}
+.param tstop = {dip > 0.5 ? tback + 50u : tramp + 60u}
 
 * ---- Supply ramp, photodiode and load ------------------------------------------
-* tref carries the ramp time into the measures.
+* tref and tbk carry the ramp end and the return from the dip into the
+* measures.
 
-vdd    vdd    0      pwl(0 0 {tramp} {vdd})
+vdd    vdd    0      pwl(0 0 {tramp} {vdd} {tdown} {vdd} {tdown + 1u} 0.5 {tback - 1u} 0.5 {tback} {vdd})
 vtref  tref   0      {tramp}
+vtdown tdn    0      {tdown}
+vtback tbk    0      {tback}
 cpd    in     0      1p
 cload  out    0      200f
 iph    in     0      0
@@ -28,14 +41,16 @@ cvalid valid  0      50f
 
 xdut   vdd 0 in out iref ten clk rst_n valid sustz_channel
 
-.tran 200n {tramp + 60u}
+.tran 200n {tstop}
 
 .control
-save v(vdd) v(tref) v(out) v(xdut.xcore.t) @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+save v(vdd) v(tref) v(tdn) v(tbk) v(out) v(xdut.xcore.t) @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 run
 
 let core = @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 let ramp = v(tref)[0]
+let down = v(tdn)[0]
+let back = v(tbk)[0]
 let stop = time[length(time) - 1]
 let average_from = stop - 2u
 meas tran final avg core from=$&average_from to=$&stop
@@ -46,13 +61,23 @@ let ibias_na = final / 1n
 * from the end of the ramp. The core's dark level follows VBN, so this is the
 * time after which the channel can be used.
 let outside = abs(v(out) - dark) gt 1m
-let settle_us = (vecmax(time * outside) - ramp) / 1u
+let before_dip = time lt down
+let settle_us = (vecmax(time * outside * before_dip) - ramp) / 1u
 if settle_us lt 0
   let settle_us = 0
 end
 meas tran bypass_off when v(xdut.xcore.t)=0.9 rise=1
 let bypass_us = (bypass_off - ramp) / 1u
 print ibias_na settle_us bypass_us
+
+* Dip case, timed from the return of VDD to its level
+if back lt stop
+  let dip_settle_us = (vecmax(time * outside) - back) / 1u
+  if dip_settle_us lt 0
+    let dip_settle_us = 0
+  end
+  print dip_settle_us
+end
 rusage time
 .endc
 
