@@ -60,7 +60,9 @@ xpl5   pd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=
 * ---- Replicas of MG and one sink unit at the core's operating point -----------
 * The extracted core has renumbered devices, so gm and gds are read from bench
 * copies whose gate and drain are held at the DC levels of the core's nodes.
-* Each copy draws its own mismatch, about 1 % of gm for the copy of MG.
+* Each copy draws its own mismatch, about 1 % of gm for the copy of MG. The
+* sink unit carries its source resistor, and its conductance is read from the
+* AC current of vsink.
 
 bga    gacopy 0      v = v(xcore.a)
 rga    gacopy ga     1g
@@ -76,7 +78,9 @@ cgn    gn     0      1
 bgg    ggcopy 0      v = v(xcore.g)
 lgg    ggcopy gg     1e9
 cgg    gg     0      1
-xreps  gg gn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vsink  gg     gsd    dc 0 ac 1
+xreps  gsd gn ks 0 sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreprs ks  0  0    sky130_fd_pr__res_high_po w=0.35 l=160
 
 .control
 ac lin 1 10 10
@@ -84,7 +88,7 @@ let gm_g = @m.xrepg.msky130_fd_pr__nfet_01v8[gm]
 let gds_g = @m.xrepg.msky130_fd_pr__nfet_01v8[gds]
 let id_g = @m.xrepg.msky130_fd_pr__nfet_01v8[id]
 let id_unit = @m.xreps.msky130_fd_pr__nfet_01v8[id]
-let gds_unit = @m.xreps.msky130_fd_pr__nfet_01v8[gds]
+let gds_unit = abs(real(i(vsink)))
 let gb_ns = -real(gm_g * v(xcore.a) / v(xcore.b)) / 1n
 let gb_plain_ns = (real(gds_g) + abs(real(i(vplain)))) / 1n
 
