@@ -29,7 +29,7 @@ xrn_1  NS1   VSS   VSS       sky130_fd_pr__res_high_po w=0.35 l=160             
 xmnb_2 VBNN  VBND  NS2  VSS  sky130_fd_pr__nfet_01v8 w=4  l=20 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ second diode unit, keeps the density while both legs run
 xrn_2  NS2   VSS   VSS       sky130_fd_pr__res_high_po w=0.35 l=160
 xrbn   VBND  VBN   VSS       sky130_fd_pr__res_high_po w=0.35 l=4000                                       $ VBN filter, 3.7 MOhm
-xcbn   VBN   VSS             sky130_fd_pr__cap_mim_m3_1 w=45 l=45                                           $ VBN filter, 4.2 pF, corner 10 kHz
+xcbn   VBN   VSS             sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                           $ VBN filter, 2.05 pF, corner 21 kHz
 
 * ---- Filter bypass at power-up -------------------------------------------------
 * The dark level follows VBN, and the filter time constants would hold OUT off
