@@ -8,8 +8,8 @@
 * Every MOS is written with the fingers of its drawing (w total, nf fingers).
 * Under ngbehavior=hsa the kit's bins follow w/nf, which a one-device run
 * showed to give exactly the current of nf repeated instances of one finger,
-* while plain ngspice bins on the whole w. ad, as, pd and ps count shared
-* strips, with the fewer strips on the node named first in the comment.
+* while plain ngspice bins on the whole w. ad, as, pd and ps count the shared
+* 0.29 um strips, and the node named in a comment gets the fewer strips.
 
 .subckt sustz_core VDD VSS IN FB OUT IBIAS READY
 
@@ -57,7 +57,7 @@ xmdp_1 DEAD  VBND  DP1  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 
 xmdp_2 DP1   VBND  DP2  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdp_3 DP2   VBND  DP3  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdp_4 DP3   VBND  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdn   DEAD  VBND  DS   VSS  sky130_fd_pr__nfet_01v8 w=4  l=20 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ sink unit, 0.4 to 0.65 uA
+xmdn   DEAD  VBND  DS   VSS  sky130_fd_pr__nfet_01v8 w=4  l=20 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ sink unit with its resistor, outruns the chain once VBND is up
 xrd    DS    VSS   VSS       sky130_fd_pr__res_high_po w=0.35 l=160
 xmtd   T     DEAD  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds T while DEAD is high
 
@@ -66,9 +66,10 @@ xmtd   T     DEAD  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 a
 * so the detector above misses it and the bypass would close only for the
 * short rest of the timer. FAST sits low through the dip and rises with VDD
 * on its return, and that edge, coupled into KICK, empties T, so the timer
-* runs in full after every dip. An edge of VDD itself was tried first, but
-* from 0.5 V at ss_cold it left KICK below threshold. The bias's own start-up
-* sense node would serve as well, but the core's ports stay as they are.
+* runs in full after every dip. An edge of VDD itself does not serve,
+* because its fall leaves KICK clamped at -0.5 V and its rise at ss_cold then
+* stays below threshold. The re-arm sits in the core, so the bias and the
+* core keep their ports.
 
 xck    FAST  KICK            sky130_fd_pr__cap_mim_m3_1 w=7  l=7                                            $ 98 fF, 0.16 uA on a 1.6 V/us edge
 xmkd   KICK  KICK  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ diode, KICK near 0.7 V on the edge, 0 at rest
