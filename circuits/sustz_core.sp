@@ -40,7 +40,7 @@ xcbn   VBN   VSS             sky130_fd_pr__cap_mim_m3_1 w=32 l=32               
 * and not at the end of the bypass.
 
 xmtc   T     VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.5  l=8 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  $ timer charge, about 50 nA at tt
-xct    T     VSS             sky130_fd_pr__cap_mim_m3_1 w=20 l=10                                           $ timer, 0.4 pF, about 7 us at tt
+xct    T     VSS             sky130_fd_pr__cap_mim_m3_1 w=20 l=13                                           $ timer, 0.52 pF, about 9 us at tt
 xmtip  FAST  T     VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter, long L limits the crowbar
 xmtin  FAST  T     VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter
 xmby   VBND  FAST  VBN  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ RBN bypass, 1 fF of gate

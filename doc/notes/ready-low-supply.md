@@ -2,7 +2,7 @@
 
 ## Failure
 
-READY must sit at VSS whenever VDD is too low for the core to run. In the startup bench with dip = 1 at tt (schematic), READY rose to 0.77 V between 0.83 and 1.05 us of the 2 us ramp, while VDD passed 0.75 to 0.94 V. Through the 10 us dip it sat at VDD (0.5 V), and on the return it followed VDD up to 1.53 V before it fell. It then stayed low until the timer ended, 8.9 us after VDD returned, and rose at 15.3 us after the first ramp.
+READY must sit at VSS whenever VDD is too low for the core to run. In the startup bench with dip = 1 at tt (schematic), READY rose to 0.77 V between 0.83 and 1.05 us of the 2 us ramp, while VDD passed 0.75 to 0.94 V. Through the 10 us dip it sat at VDD (0.5 V), and on the return it followed VDD up to 1.53 V before it fell. It then stayed low until the timer ended, 10.9 us after VDD returned, and rose 15.3 us after the first ramp.
 
 ## Cause
 
