@@ -10,71 +10,104 @@ import sys
 import gdstk
 
 # ---- Device table -------------------------------------------------------------
-# Sizes and connections follow circuits/sustz_core.sp. A MOS entry is w and l
-# of one unit, the unit count, the finger width and the drain, gate and source
-# nets. Each unit pair of fingers is drawn around its own centre strip, so the
-# fingers of a device (w * units / finger) must come out even, except for a
-# device of one finger alone in its island. The mirror units are drawn as 2 um
-# finger pairs, because their odd unit counts cannot share drain strips at full
-# width. The sink and the VBN diode are drawn at their own finger widths to
-# keep the sink row short.
+# Sizes and connections follow circuits/sustz_core.sp, whose nf is the finger
+# count drawn here. A MOS entry is w and l of one unit, the unit count, the
+# finger width and the drain, gate and source nets. In an island given as a
+# list, each unit pair of fingers is drawn around its own centre strip, so the
+# fingers of a device (w * units / finger) must come out even. An island given
+# as a tuple is written out strip by strip, for odd finger counts and for
+# devices that share no strip net with a neighbour.
 
 MOS = {
-    #          w     l     units  finger  drain    gate     source
-    "xmf":   (40,   2,    1,     5,      "VDD",   "IN",    "A"),
-    "xmg":   (40,   2,    1,     5,      "B",     "A",     "VSS"),
-    "xml":   (30,   0.2,  1,     5,      "B",     "G",     "Y"),
-    "xmd":   (30,   0.2,  1,     5,      "G",     "G",     "Y"),
-    "xm3":   (20,   0.2,  1,     5,      "VSS",   "B",     "Y"),
-    "xm4":   (4,    2,    12,    2,      "Y",     "VBP",   "VDD"),
-    "xmpb":  (4,    2,    1,     2,      "IBIAS", "IBIAS", "VDD"),
-    "xmpn":  (4,    2,    2,     2,      "VBND",  "VBP",   "VDD"),
-    "xmss":  (4,    2,    6,     2,      "OUT",   "VBP",   "VDD"),
-    "xmnb":  (4,    8,    2,     4,      "VBND",  "VBND",  "VSS"),
-    "xmk":   (4,    8,    5,     10,     "G",     "VBN",   "VSS"),
-    "xms":   (60,   0.2,  1,     6,      "VSS",   "B",     "OUT"),
-    "xmtc":  (0.5,  8,    1,     0.5,    "T",     "VBP",   "VDD"),
-    "xmtip": (0.42, 1,    1,     0.42,   "FAST",  "T",     "VDD"),
-    "xmtin": (0.42, 1,    1,     0.42,   "FAST",  "T",     "VSS"),
-    "xmby":  (0.42, 0.5,  1,     0.42,   "VBND",  "FAST",  "VBN"),
+    #           w     l     units  finger  drain    gate     source
+    "xmf":    (40,   2,    1,     5,      "VDD",   "IN",    "A"),
+    "xmg":    (40,   2,    1,     5,      "B",     "A",     "VSS"),
+    "xml":    (25,   0.2,  1,     5,      "B",     "G",     "Y"),
+    "xmd":    (10,   0.2,  1,     5,      "G",     "G",     "Y"),
+    "xm3":    (10,   0.2,  1,     5,      "VSS",   "B",     "Y"),
+    "xms":    (60,   0.2,  1,     6,      "VSS",   "B",     "OUT"),
+    "xm4":    (4,    2,    8,     2,      "Y",     "VBP",   "VDD"),
+    "xmss":   (4,    2,    6,     2,      "OUT",   "VBP",   "VDD"),
+    "xmpb":   (4,    2,    1,     2,      "IBIAS", "IBIAS", "VDD"),
+    "xmpn1":  (4,    2,    1,     2,      "VBND",  "VBP",   "VDD"),
+    "xmpn2":  (4,    2,    1,     2,      "VBNP",  "VBP",   "VDD"),
+    "xmk1":   (4,    20,   1,     4,      "G",     "VBN",   "KS1"),
+    "xmk2":   (4,    20,   1,     4,      "G",     "VBN",   "KS2"),
+    "xmnb1":  (4,    20,   1,     4,      "VBND",  "VBND",  "NS1"),
+    "xmnb2":  (4,    20,   1,     4,      "VBNN",  "VBND",  "NS2"),
+    "xmdn":   (4,    20,   1,     4,      "DEAD",  "VBND",  "DS"),
+    "xmtc":   (0.5,  8,    1,     0.5,    "T",     "VBP",   "VDD"),
+    "xmtip":  (0.42, 1,    1,     0.42,   "FAST",  "T",     "VDD"),
+    "xmrp":   (0.42, 1,    1,     0.42,   "READY", "FAST",  "VDD"),
+    "xmdp1":  (0.42, 10,   1,     0.42,   "DEAD",  "VBND",  "DP1"),
+    "xmdp2":  (0.42, 10,   1,     0.42,   "DP1",   "VBND",  "DP2"),
+    "xmdp3":  (0.42, 10,   1,     0.42,   "DP2",   "VBND",  "DP3"),
+    "xmdp4":  (0.42, 10,   1,     0.42,   "DP3",   "VBND",  "VDD"),
+    "xmtin":  (0.42, 1,    1,     0.42,   "FAST",  "T",     "VSS"),
+    "xmrn":   (0.42, 1,    1,     0.42,   "READY", "FAST",  "VSS"),
+    "xmby":   (0.42, 0.5,  1,     0.42,   "VBND",  "FAST",  "VBN"),
+    "xmbp":   (0.42, 0.5,  1,     0.42,   "IBIAS", "FAST",  "VBP"),
+    "xmjp":   (0.42, 0.5,  1,     0.42,   "VBNP",  "DEAD",  "VBND"),
+    "xmjn":   (0.42, 0.5,  1,     0.42,   "VBNN",  "DEAD",  "VBND"),
+    "xmtd":   (0.42, 4,    1,     0.42,   "T",     "DEAD",  "VSS"),
+    "xmkd":   (0.42, 8,    1,     0.42,   "KICK",  "KICK",  "VSS"),
+    "xmtk":   (1,    0.5,  1,     1,      "T",     "KICK",  "VSS"),
 }
 
 # Resistors are cut into an even number of equal straight segments of at most
-# SEGMENT long, so both ends of each come out at the bottom of the bank.
+# SEGMENT long, so both ends of each come out at the bottom of the bank. The
+# long filter resistors lie far from the channel and Rf and Rc at its end.
 RES = {
-    #         w      l      ends
-    "xrbn": (0.35,  4000,  "VBND", "VBN"),
-    "xrbp": (0.35,  500,   "IBIAS", "VBP"),
-    "xr1":  (0.35,  550,   "A",    "VSS"),
-    "xrf":  (0.69,  425,   "OUT",  "FB"),
-    "xrc":  (0.35,  200,   "B",    "C"),
+    #          w      l      ends
+    "xrbp":  (0.35,  6000,  "IBIAS", "VBP"),
+    "xrbn":  (0.35,  4000,  "VBND", "VBN"),
+    "xrn1":  (0.35,  160,   "NS1",  "VSS"),
+    "xrn2":  (0.35,  160,   "NS2",  "VSS"),
+    "xrd":   (0.35,  160,   "DS",   "VSS"),
+    "xrk1":  (0.35,  160,   "KS1",  "VSS"),
+    "xrk2":  (0.35,  160,   "KS2",  "VSS"),
+    "xr1":   (0.35,  550,   "A",    "VSS"),
+    "xrf":   (0.69,  425,   "OUT",  "FB"),
+    "xrc":   (0.35,  200,   "B",    "C"),
 }
 SEGMENT = 45
 
 # MIM capacitors, left to right over the resistors. The top plate comes first.
 CAP = {
-    #         w    l    top    bottom
-    "xcbn": (45,  45,  "VBN", "VSS"),
-    "xct":  (20,  20,  "T",   "VSS"),
-    "xcbp": (20,  20,  "VBP", "VDD"),
-    "xcc":  (20,  20,  "C",   "VSS"),
-    "xcf":  (8,   8,   "OUT", "FB"),
+    #         w    l    top     bottom
+    "xcbp": (27,  27,  "VBP",  "VDD"),
+    "xcbn": (32,  32,  "VBN",  "VSS"),
+    "xct":  (20,  13,  "T",    "VSS"),
+    "xck":  (7,   7,   "FAST", "KICK"),
+    "xcc":  (20,  20,  "C",    "VSS"),
+    "xcf":  (8,   8,   "OUT",  "FB"),
 }
 
 # ---- Placement ----------------------------------------------------------------
 # MOS rows from bottom to top: name, place, kind, body net and islands. A row
 # is placed in the column right of the channel or above the passives, where it
-# ends at the channel. An island is one diffusion whose devices share a strip
-# net, with a shorted dummy at each end. The input row is closed by a guard
-# ring. The sink row lies on the load row, so that G stays short.
+# ends at the channel. An island is one diffusion, with a shorted dummy at each
+# end. The input row is closed by a guard ring. The sink row lies on the load
+# row, so that G stays short. Each sink and VBN diode unit has a degeneration
+# resistor of its own, so no two of them share a strip, and they lie as
+# islands of one row with the diode units either side of the sink pair.
 
 ROWS = [
     ("input",  "column", "n", "VSS", [["xmf"]]),
     ("gain",   "column", "n", "VSS", [["xmg"]]),
     ("shift",  "column", "p", "OUT", [["xms"]]),
-    ("load",   "column", "p", "Y",   [["xml", "xmd", "xm3"]]),
-    ("sink",   "column", "n", "VSS", [["xmk"], ["xmnb"], ["xmtin"], ["xmby"]]),
-    ("source", "above",  "p", "VDD", [["xm4", "xmss", "xmpb", "xmpn"], ["xmtip"], ["xmtc"]]),
+    ("load",   "column", "p", "Y",   [("Y", "xml", "B", "xml", "Y", "xmd", "G", "xmd", "Y",
+                                       "xml", "B", "xml", "Y", "xm3", "VSS", "xm3", "Y", "xml", "B")]),
+    ("sink",   "column", "n", "VSS", [("NS1", "xmnb1", "VBND"), ("KS1", "xmk1", "G", "xmk2", "KS2"),
+                                      ("NS2", "xmnb2", "VBNN")]),
+    ("timer",  "above",  "n", "VSS", [("FAST", "xmtin", "VSS", "xmrn", "READY"),
+                                      ("IBIAS", "xmbp", "VBP"), ("VBN", "xmby", "VBND"),
+                                      ("VBNN", "xmjn", "VBND", "xmjp", "VBNP"),
+                                      ("T", "xmtd", "VSS"), ("KICK", "xmkd", "VSS"), ("T", "xmtk", "VSS"),
+                                      ("DS", "xmdn", "DEAD")]),
+    ("source", "above",  "p", "VDD", [["xm4", "xmss", "xmpb", "xmpn1", "xmpn2"],
+                                      ("FAST", "xmtip", "VDD", "xmrp", "READY"), ("T", "xmtc", "VDD"),
+                                      ("DEAD", "xmdp1", "DP1", "xmdp2", "DP2", "xmdp3", "DP3", "xmdp4", "VDD")]),
 ]
 GUARDED = {"input"}
 
@@ -86,13 +119,15 @@ GUARDED = {"input"}
 # The first band track lies next to the outer guard ring, which closes a ring
 # of its own around it.
 
-SPINES = ["VSS", "T", "FAST", "A", "IBIAS", "VBP", "VBND", "VBN", "VDD", "Y", "G", "", "B", "", "OUT"]
-BAND = ["FB", "VSS", "T", "A", "IBIAS", "VBP", "VBND", "VBN", "VDD", "C", "B", "OUT"]
+SPINES = ["VSS", "READY", "KICK", "T", "FAST", "DEAD", "VBNP", "VBNN", "NS1", "NS2", "DS", "KS1", "KS2",
+          "A", "IBIAS", "VBP", "VBND", "VBN", "VDD", "Y", "G", "", "B", "", "OUT"]
+BAND = ["FB", "VSS", "KICK", "T", "FAST", "NS1", "NS2", "DS", "KS1", "KS2", "A", "IBIAS", "VBP", "VBND",
+        "VBN", "VDD", "C", "B", "OUT"]
 
 # Nets whose tracks lie next to the diffusion of each row, away from the rails.
 NEAR = ["B"]
 
-PORTS = ["VDD", "VSS", "IN", "FB", "OUT", "IBIAS"]
+PORTS = ["VDD", "VSS", "IN", "FB", "OUT", "IBIAS", "READY"]
 
 # ---- Layers -------------------------------------------------------------------
 
@@ -231,9 +266,35 @@ def unit_order(counts):
     return half + middle + half[::-1]
 
 
+def sequence_plan(sequence):
+    """Plan of an island written out as strip, device, strip, ... Each end
+    strip gets a shorted dummy on its own net, so an odd finger count or an
+    interleave of devices with different drains can be drawn."""
+    strips, names = list(sequence[::2]), list(sequence[1::2])
+    fingers = {MOS[d][3] for d in names}
+    lengths = {MOS[d][1] for d in names}
+    if len(fingers) != 1 or len(lengths) != 1:
+        sys.exit(f"island {sequence}: devices differ in l or finger width")
+    finger, length = fingers.pop(), lengths.pop()
+    for left, device, right in zip(strips, names, strips[1:]):
+        _, _, _, _, drain, _, source = MOS[device]
+        if {left, right} != {drain, source}:
+            sys.exit(f"island {sequence}: {device} lies between {left} and {right}")
+    for device in set(names):
+        width, _, units, _, *_ = MOS[device]
+        if abs(width * units / finger - names.count(device)) > 1e-6:
+            sys.exit(f"island {sequence}: {device} needs {width * units / finger:g} fingers")
+    gates = [None] + [MOS[d][5] for d in names] + [None]
+    strips = [strips[0]] + strips + [strips[-1]]
+    dummy = min(length, DUMMY)
+    return finger, [dummy] + [length] * len(names) + [dummy], strips, gates
+
+
 def island_plan(devices):
     """Finger width, gate lengths, strip nets and gate nets of one island.
     A shorted dummy closes each end, except on a lone finger."""
+    if isinstance(devices, tuple):
+        return sequence_plan(devices)
     fingers = {MOS[d][3] for d in devices}
     lengths = {MOS[d][1] for d in devices}
     if len(fingers) != 1 or len(lengths) != 1:
@@ -497,12 +558,13 @@ for name, place, kind, body, islands in ROWS:
         right = max(right, x_hi)
         y += ROW_GAP
 caps_top = y_body + 1.0 + max(entry[1] for entry in CAP.values()) + PLATE
-y = max(bank_top, caps_top, y) + ROW_GAP
+column_top = y
+y = max(bank_top, caps_top) + ROW_GAP
 for name, place, kind, body, islands in above:
     x0 = left_right - row_width(islands) + TAP_GAP + STRIP
     y, _ = mos_row(name, kind, body, islands, x0, y)
     y += ROW_GAP
-top = y - ROW_GAP
+top = max(y, column_top) - ROW_GAP
 
 # ---- Spines -------------------------------------------------------------------
 

@@ -117,6 +117,17 @@ MOS_GROUPS = {
     ("vbp",   frozenset({"vbnd", "vdd"})): "vbn",
     ("vbnd",  frozenset({"vbnd", "vss"})): "vbn",
     ("fast",  frozenset({"vbnd", "vbn"})): "vbn",
+    ("fast",  frozenset({"ibias", "vbp"})): "vbp",
+}
+
+# Degenerated units have a source net of their own, so they are found by the
+# gate and one other net. A resistor from such a source to VSS joins the
+# group of its device.
+MOS_TOUCH_GROUPS = {
+    # (gate, drain or source): group
+    ("vbn",  "g"):    "load",
+    ("vbnd", "vbnd"): "vbn",
+    ("vbnd", "vbnn"): "vbn",
 }
 
 RESISTOR_GROUPS = {
@@ -171,14 +182,26 @@ def core_groups(devices, ports):
     for name in parent:
         ends[root(name)].update(net for net in devices[name][1][:2] if net in fixed)
 
-    groups = {}
+    groups, sources = {}, {}
+    for name, (_, nets) in devices.items():
+        if kinds[name] == "m" and len(nets) >= 3:
+            drain, gate, source = nets[:3]
+            group = MOS_GROUPS.get((gate, frozenset((drain, source))))
+            if group is None:
+                group = MOS_TOUCH_GROUPS.get((gate, drain)) or MOS_TOUCH_GROUPS.get((gate, source), "rest")
+            groups[name] = group
+            for net in (drain, source):
+                sources.setdefault(net, set()).add(group)
+        elif kinds[name] != "r":
+            groups[name] = "rest"
     for name, (_, nets) in devices.items():
         if kinds[name] == "r":
-            groups[name] = RESISTOR_GROUPS.get(frozenset(ends[root(name)]), "rest")
-        elif kinds[name] == "m" and len(nets) >= 3:
-            groups[name] = MOS_GROUPS.get((nets[1], frozenset((nets[0], nets[2]))), "rest")
-        else:
-            groups[name] = "rest"
+            chain = frozenset(ends[root(name)])
+            group = RESISTOR_GROUPS.get(chain, "rest")
+            if group == "rest" and len(chain) == 2 and "vss" in chain:
+                other = set(sources.get(next(iter(chain - {"vss"})), ())) - {"rest"}
+                group = other.pop() if len(other) == 1 else "rest"
+            groups[name] = group
 
     missing = [group for group in CORE_GROUPS if group not in groups.values()]
     if missing:

@@ -161,3 +161,43 @@ def test_log_of_another_netlist_fails(tmp_path, capsys):
     text = GROUP_LOG.read_text().replace(".xcore.x29.", ".xcore.x99.")
     assert run(tmp_path, text, GROUPS) == 1
     assert "x99" in capsys.readouterr().err
+
+
+def degenerated(netlist_text, log_text):
+    """The sink unit X10 and the VBN diode X22 with a source resistor of their
+    own, carrying the noise that the device carried before."""
+    netlist_text = netlist_text.replace("X10 g vbn VSS VSS", "X10 g vbn ks1 VSS")
+    netlist_text = netlist_text.replace("X22 vbnd vbnd VSS VSS", "X22 vbnd vbnd ns1 VSS")
+    netlist_text = netlist_text.replace(".ends", "X40 ks1 net_9 VSS sky130_fd_pr__res_high_po_0p35 l=40\n"
+                                                  "X41 net_9 VSS VSS sky130_fd_pr__res_high_po_0p35 l=40\n"
+                                                  "X42 ns1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=80\n.ends")
+    resistors = {"x10": ["x40", "x41"], "x22": ["x42"]}
+    lines = []
+    for line in log_text.splitlines():
+        device = line.split(".")[3] if line.startswith("onoise.m.xdut.xcore.") else None
+        if device in resistors and ".id" not in line:
+            name, value = line.split(" = ")
+            share = float(value) / len(resistors[device]) ** 0.5
+            lines.append(f"{name} = 0.000000000e+00")
+            lines += [f"onoise_r.xdut.xcore.{r}.x0.rbody = {share:.9e}" for r in resistors[device]]
+        elif device in resistors:
+            lines.append(line.split(" = ")[0] + " = 0.000000000e+00")
+        else:
+            lines.append(line)
+    log_text = "\n".join(lines) + "\n"
+    return netlist_text, log_text
+
+
+def test_source_resistors_join_their_device_group():
+    netlist_text, log_text = degenerated(GROUPS.read_text(), GROUP_LOG.read_text())
+    shares = grouped(log_text, netlist_text)
+    for group, share in GROUP_ANSWER.items():
+        assert shares[group] == pytest.approx(share, abs=1e-6), group
+
+
+def test_source_resistor_of_an_ungrouped_device_stays_apart():
+    netlist_text, log_text = degenerated(GROUPS.read_text(), GROUP_LOG.read_text())
+    netlist_text = netlist_text.replace("X10 g vbn ks1 VSS", "X10 dead vbn ks1 VSS")
+    shares = grouped(log_text, netlist_text)
+    assert shares["load"] == pytest.approx(GROUP_ANSWER["load"] - 1.5, abs=1e-6)
+    assert shares["rest"] == pytest.approx(GROUP_ANSWER["rest"] + 1.5, abs=1e-6)
