@@ -73,13 +73,15 @@ RES = {
 SEGMENT = 45
 
 # MIM capacitors, left to right over the resistors. The top plate comes first.
+# The timer and its kick sit near the channel, because the kick works against
+# the wiring capacitance of KICK.
 CAP = {
     #         w    l    top     bottom
     "xcbp": (27,  27,  "VBP",  "VDD"),
     "xcbn": (32,  32,  "VBN",  "VSS"),
+    "xcc":  (20,  20,  "C",    "VSS"),
     "xct":  (20,  13,  "T",    "VSS"),
     "xck":  (7,   7,   "FAST", "KICK"),
-    "xcc":  (20,  20,  "C",    "VSS"),
     "xcf":  (8,   8,   "OUT",  "FB"),
 }
 
@@ -119,9 +121,9 @@ GUARDED = {"input"}
 # The first band track lies next to the outer guard ring, which closes a ring
 # of its own around it.
 
-SPINES = ["VSS", "READY", "KICK", "T", "FAST", "DEAD", "VBNP", "VBNN", "NS1", "NS2", "DS", "KS1", "KS2",
+SPINES = ["VSS", "READY", "T", "FAST", "KICK", "DEAD", "VBNP", "VBNN", "NS1", "NS2", "DS", "KS1", "KS2",
           "A", "IBIAS", "VBP", "VBND", "VBN", "VDD", "Y", "G", "", "B", "", "OUT"]
-BAND = ["FB", "VSS", "KICK", "T", "FAST", "NS1", "NS2", "DS", "KS1", "KS2", "A", "IBIAS", "VBP", "VBND",
+BAND = ["FB", "VSS", "T", "FAST", "KICK", "NS1", "NS2", "DS", "KS1", "KS2", "A", "IBIAS", "VBP", "VBND",
         "VBN", "VDD", "C", "B", "OUT"]
 
 # Nets whose tracks lie next to the diffusion of each row, away from the rails.
