@@ -41,7 +41,7 @@ xcbn   VBN   VSS             sky130_fd_pr__cap_mim_m3_1 w=32 l=32               
 
 xmtc   T     VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.5  l=8 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  $ timer charge, about 50 nA at tt
 xct    T     VSS             sky130_fd_pr__cap_mim_m3_1 w=20 l=13                                           $ timer, 0.52 pF, about 9 us at tt
-xmtip  FAST  T     VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter, long L limits the crowbar
+xmtip  FAST  T     VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ inverter, skewed high, reads T left at the dip level as low at ss_cold
 xmtin  FAST  T     VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter
 xmby   VBND  FAST  VBN  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ RBN bypass, 1 fF of gate
 xmbp   IBIAS FAST  VBP  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ RBP bypass, 1 fF of gate on 1.46 pF
@@ -77,8 +77,8 @@ xmtk   T     KICK  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1  l=0.5 nf=1 ad=0.29 as=
 
 * ---- Ready output --------------------------------------------------------------
 
-xmrp   READY FAST  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter on FAST
-xmrn   READY FAST  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrp   READY FAST  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter on FAST, slow edge keeps READY off IBIAS and VBP
+xmrn   READY FAST  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- Input follower F ----------------------------------------------------------
 

@@ -37,14 +37,14 @@ MOS = {
     "xmnb2":  (4,    20,   1,     4,      "VBNN",  "VBND",  "NS2"),
     "xmdn":   (4,    20,   1,     4,      "DEAD",  "VBND",  "DS"),
     "xmtc":   (0.5,  8,    1,     0.5,    "T",     "VBP",   "VDD"),
-    "xmtip":  (0.42, 1,    1,     0.42,   "FAST",  "T",     "VDD"),
-    "xmrp":   (0.42, 1,    1,     0.42,   "READY", "FAST",  "VDD"),
+    "xmtip":  (2, 0.5, 1, 2, "FAST", "T", "VDD"),
+    "xmrp":   (0.42, 4, 1, 0.42, "READY", "FAST", "VDD"),
     "xmdp1":  (0.42, 10,   1,     0.42,   "DEAD",  "VBND",  "DP1"),
     "xmdp2":  (0.42, 10,   1,     0.42,   "DP1",   "VBND",  "DP2"),
     "xmdp3":  (0.42, 10,   1,     0.42,   "DP2",   "VBND",  "DP3"),
     "xmdp4":  (0.42, 10,   1,     0.42,   "DP3",   "VBND",  "VDD"),
-    "xmtin":  (0.42, 1,    1,     0.42,   "FAST",  "T",     "VSS"),
-    "xmrn":   (0.42, 1,    1,     0.42,   "READY", "FAST",  "VSS"),
+    "xmtin":  (0.42, 1, 1, 0.42, "FAST", "T", "VSS"),
+    "xmrn":   (0.42, 4, 1, 0.42, "READY", "FAST", "VSS"),
     "xmby":   (0.42, 0.5,  1,     0.42,   "VBND",  "FAST",  "VBN"),
     "xmbp":   (0.42, 0.5,  1,     0.42,   "IBIAS", "FAST",  "VBP"),
     "xmjp":   (0.42, 0.5,  1,     0.42,   "VBNP",  "DEAD",  "VBND"),
@@ -102,13 +102,12 @@ ROWS = [
                                        "xml", "B", "xml", "Y", "xm3", "VSS", "xm3", "Y", "xml", "B")]),
     ("sink",   "column", "n", "VSS", [("NS1", "xmnb1", "VBND"), ("KS1", "xmk1", "G", "xmk2", "KS2"),
                                       ("NS2", "xmnb2", "VBNN")]),
-    ("timer",  "above",  "n", "VSS", [("FAST", "xmtin", "VSS", "xmrn", "READY"),
+    ("timer",  "above",  "n", "VSS", [("T", "xmtd", "VSS"), ("KICK", "xmkd", "VSS"), ("T", "xmtk", "VSS"),
+                                      ("FAST", "xmtin", "VSS"), ("VSS", "xmrn", "READY"), ("DS", "xmdn", "DEAD"),
                                       ("IBIAS", "xmbp", "VBP"), ("VBN", "xmby", "VBND"),
-                                      ("VBNN", "xmjn", "VBND", "xmjp", "VBNP"),
-                                      ("T", "xmtd", "VSS"), ("KICK", "xmkd", "VSS"), ("T", "xmtk", "VSS"),
-                                      ("DS", "xmdn", "DEAD")]),
+                                      ("VBNN", "xmjn", "VBND", "xmjp", "VBNP")]),
     ("source", "above",  "p", "VDD", [["xm4", "xmss", "xmpb", "xmpn1", "xmpn2"],
-                                      ("FAST", "xmtip", "VDD", "xmrp", "READY"), ("T", "xmtc", "VDD"),
+                                      ("FAST", "xmtip", "VDD"), ("VDD", "xmrp", "READY"), ("T", "xmtc", "VDD"),
                                       ("DEAD", "xmdp1", "DP1", "xmdp2", "DP2", "xmdp3", "DP3", "xmdp4", "VDD")]),
 ]
 GUARDED = {"input"}
@@ -121,9 +120,9 @@ GUARDED = {"input"}
 # The first band track lies next to the outer guard ring, which closes a ring
 # of its own around it.
 
-SPINES = ["VSS", "READY", "T", "FAST", "KICK", "DEAD", "VBNP", "VBNN", "NS1", "NS2", "DS", "KS1", "KS2",
+SPINES = ["VSS", "FAST", "KICK", "READY", "T", "DEAD", "VBNP", "VBNN", "NS1", "NS2", "DS", "KS1", "KS2",
           "A", "IBIAS", "VBP", "VBND", "VBN", "VDD", "Y", "G", "", "B", "", "OUT"]
-BAND = ["FB", "VSS", "T", "FAST", "KICK", "NS1", "NS2", "DS", "KS1", "KS2", "A", "IBIAS", "VBP", "VBND",
+BAND = ["FB", "VSS", "FAST", "KICK", "T", "NS1", "NS2", "DS", "KS1", "KS2", "A", "IBIAS", "VBP", "VBND",
         "VBN", "VDD", "C", "B", "OUT"]
 
 # Nets whose tracks lie next to the diffusion of each row, away from the rails.
