@@ -80,7 +80,7 @@ lgg    ggcopy gg     1e9
 cgg    gg     0      1
 vsink  gg     gsd    dc 0 ac 1
 xreps  gsd gn ks 0 sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xreprs ks  0  0    sky130_fd_pr__res_high_po w=0.35 l=160
+xreprs ks  0  0    sky130_fd_pr__res_high_po w=0.35 l=80 
 
 .control
 ac lin 1 10 10

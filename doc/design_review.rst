@@ -275,10 +275,124 @@ holds each finding and the run that covers it.
        and mirrors its tail 9:1 into OUT. It draws no current at IN, so the
        clamp leakage is unchanged. It adds 0.84 uW at tt.
      - Own row overload_ramp_fall (25 mV max) in ``signoff run``. The case
-       ss, 0 C, 1.98 V falls 48.6 mV and is listed in the open items.
-       Design note overload-dip.
+       ss, 0 C, 1.98 V fell 48.6 mV and was closed by DR30. Design note
+       overload-dip.
 
-4 Crossings
+4 Findings on the margins
+=========================
+
+The landed channel met every row, and a third review read the margins that a
+design review weighs: noise, power, recovery from a supply dip, overload at
+both supply ends, the loop near the top of the linear range, VALID after
+power-up and the model bins of the schematic. Each finding was shown by a
+simulation of the landed netlist. ``signoff run`` below is the run of
+2026-12-22 with the redrawn core, in which sustz_core is the C-only extraction
+of its drawing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 28 36
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - DR19
+     - The VBP filter's corner lay at 0.4 MHz, so the VBP line carried
+       26.8 % of the output noise power at ff_hot and the noise row read
+       0.551 against 0.6 pA/rtHz.
+     - medium
+     - RBP of 5.6 MOhm with CBP of 1.46 pF (19.5 kHz), shorted by the
+       power-up bypass as RBN is. The sink and the VBN diode units run at
+       L = 20 um, each with a 0.15 MOhm source resistor, and CBN is
+       2.05 pF. The noise post script prints shares by device group.
+     - ``signoff run``: noise 0.415 to 0.479 pA/rtHz at 70 C (limit 0.6,
+       target 0.5). Own rows noise_vbp_line and noise_vbn_line (5 % max):
+       at most 1.77 and 1.27 %. The planted fault vbn_filter_short raises
+       the VBN line to 7.7 to 7.9 % and is caught by noise_vbn_line. Design
+       notes vbp-filter-noise and vbn-filter-fault.
+   * - DR20
+     - After a 10 us dip of VDD to 0.5 V, OUT needed 87 us to return
+       within 1 mV of dark, because the timer node T held its charge and
+       the bypass closed only briefly.
+     - medium
+     - FAST's rising edge on the return of VDD is coupled through 98 fF
+       into KICK, which empties T, so the timer runs in full after every
+       dip. The timer's first inverter is skewed high, so T left at the dip
+       level reads as low at ss_cold, and READY has a slow edge.
+     - Own row startup_dip (20 us max) in ``signoff run``: 3.2 to 13.7 us
+       after VDD returns. startup_settle after a 2 us ramp: 8.5 to
+       19.1 us (stretch). READY follows VDD below about 1.5 V, which the
+       sequencer's clear on READY low makes harmless. Design notes
+       dip-rearm, dip-rearm-extracted and ready-low-supply.
+   * - DR21
+     - Supply power was 24.05 uW at tt against the 16 uW headline.
+     - medium
+     - The load mirror at N = 2.5 (MD and the sink at 1 uA), the second
+       VBN leg on only at power-up, M3 at 0.5 uA and M4 at eight units.
+       The step to 16 uW was not taken, because it would cut the source of
+       S and the current of G.
+     - ``power`` in ``signoff run``: 19.68 uW at tt. ``signoff sim ...
+       power``: 29.79 uW at ff_hot and 13.70 uW at ss_cold. Every row is
+       met at the five corners and over mismatch, and ``make crossings``
+       (section 5). Design note power-cuts.
+   * - DR22
+     - The overload bench took its monotonic figure from 0.5 us into the
+       pulse and missed a short dip of OUT at the rising edge.
+     - low
+     - The bench prints the least OUT from the edge of each pulse as
+       edge_min_mv, relative to the dark level before the pulse.
+     - ``overload`` in ``signoff run``: edge_min_mv -12.3 (ff_hot) to
+       -45.5 mV (ss_cold, 1.62 V), on the 20 uA pulse, for about 30 ns. It
+       gates nothing and is stated in the datasheet.
+   * - DR26
+     - The OUT pole falls as DC photocurrent takes current from MS, so the
+       loop lost its margins inside the stated linear range (2.5 uA at tt:
+       51 deg and 1.19 dB).
+     - medium
+     - The stated linear range is 1.2 uA at every corner, the lesser of
+       1 % compression (1.32 uA at ss_cold on the ramp) and the end of the
+       loop's margins.
+     - Own rows phase_margin_linear_top and peaking_linear_top at 1.2 uA in
+       ``signoff run``: at least 62.0 deg and at most 0.38 dB. Design note
+       linear-top-loop-margins.
+   * - DR29
+     - With TEST_EN high through power-up, VALID rose about 9 us after the
+       ramp, before the channel had settled.
+     - medium
+     - The core gives READY, low until its bypass ends, and the sequencer
+       holds its count cleared while READY is low. The injector charges the
+       30 pF tester pin with a boost that fades below the diode's level.
+     - Own row test_step_powerup_en in ``signoff run``: every step after
+       VALID within -1.92 to +0.55 %; VALID 25.9 to 35.5 us after the start of the ramp.
+       ``sequencer`` bench with READY cases: 0 failures and 0 unknowns.
+       Design notes powerup-test-enable and injector-pin-boost.
+   * - DR30
+     - On the overload ramp OUT fell 48.6 mV below its running peak at ss,
+       0 C, 1.98 V, and over 25 mV at other 1.98 V points, and a 3 uA pulse
+       dipped below the linear top.
+     - medium
+     - The early hold mirrors its tail 28:1 through small PMOS units, so it
+       keeps pace with the ramp, with 0.125 uA tails and the replicas at
+       50 nA.
+     - Own row overload_ramp_fall at 1.62 and 1.98 V in ``signoff run``:
+       0 mV at every corner. overload_monotonic on pulses of 2, 3, 5 and
+       20 uA: 3.77 mV at least. Design notes overload-ramp-high-supply and
+       overload-pulse-transition.
+   * - DR31
+     - The schematic gave each device its whole width while the drawing
+       split it into fingers in other model bins (VBP noise share 16.8 %
+       against 26.8 %, dark level 10 to 19 mV apart).
+     - medium
+     - Every core device carries nf as drawn, which under ngbehavior=hsa
+       bins on one finger's width. The core is redrawn to the netlist, with
+       the sink and VBN diode units in one row.
+     - ``noise`` and ``psrr`` on both views: 0.479 against 0.489 pA/rtHz
+       and VBP share 1.77 against 2.28 % at ff_hot, dark level within
+       2.5 mV. Design note fingers-as-drawn.
+
+5 Crossings
 ===========
 
 The crossings of ``make crossings`` are listed below. M4, MSS, the sink and MG
