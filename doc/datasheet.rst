@@ -48,8 +48,10 @@ The load of G is a PMOS mirror whose common source node Y is held one Vsg
 above B by a PMOS follower, so the load sees a fixed Vsd set by the stage's own
 output. An input clamp (sustz_clamp) supplies photocurrent above the linear
 range from VDD and holds OUT at its top, so a bright source never reads as
-dark. The test sequencer is SystemVerilog, co-simulated in ngspice through
-d_cosim on Icarus.
+dark. The bias lines VBP and VBN are RC filtered below 20 kHz. A timer in the
+core shorts both filter resistors at power-up and again after every supply
+dip, and gives READY to the sequencer once it ends. The test sequencer is
+SystemVerilog, co-simulated in ngspice through d_cosim on Icarus.
 
 The blocks of the channel are listed below.
 
@@ -61,7 +63,8 @@ The blocks of the channel are listed below.
      - Contents
      - View in sign-off
    * - sustz_core
-     - F, G and S stages, Rf, Cf, Rc, Cc and the bias branches
+     - F, G and S stages, Rf, Cf, Rc, Cc, the bias branches and the
+       start-up timer with READY
      - drawn, C-only extraction
    * - sustz_bias
      - beta multiplier with start-up, sinks IBIAS
@@ -203,6 +206,13 @@ the five corners on 2026-12-22, whose figures equal those of the signoff run.
 .. image:: sustz_transimpedance.png
    :width: 640
 
+Supply power at tt, 1.8 V and 27 C with test mode off is 19.68 uW (10.9 uA),
+23 % above the 16 uW of the product's headline and within the 32 uW limit. At
+ff_hot the channel draws 29.8 uW and at ss_cold 13.7 uW (``signoff sim
+signoff/sustz.toml power --corner C``). The remaining 3.7 uW to the headline
+would have to come from the source of S and the current of G, which set the
+linear range and the bandwidth, so it was not taken (design note power-cuts).
+
 5 Dark level and supply rejection
 =================================
 
@@ -211,7 +221,7 @@ OUT. Its dark level is the operating point of the same run.
 
 .. include:: supply.rst
 
-The untrimmed output offset over mismatch is 5.8 mV (sigma) at tt, from the
+The untrimmed output offset over mismatch is 5.1 mV (sigma) at tt, from the
 dark OUT level of the 20 samples of channel_typical in the signoff run.
 
 6 Linear range and overload
@@ -219,21 +229,31 @@ dark OUT level of the 20 samples of channel_typical in the signoff run.
 
 Above the source current of S the output stage can no longer carry the
 photocurrent into Rf. The clamp then supplies the excess from VDD and drives
-OUT to its top, so the transfer stays above its linear top in overload. The
-linear range ends at the first 1 % compression and is smallest at 1.62 V.
+OUT to its top, so the transfer stays above its linear top in overload. Near
+the top of the range MS carries only the source current less the
+photocurrent, so the OUT pole falls into the loop's crossover before the
+transfer bends. The stated linear range is therefore 1.2 uA at every corner,
+the lesser of 1 % compression and the photocurrent at which the loop keeps
+50 deg of phase margin and 1 dB of peaking. At 1.2 uA of DC photocurrent the
+loop keeps 62.4 deg and 0.68 dB at worst (rows phase_margin_linear_top and
+peaking_linear_top in section 4). At ss_cold the loop gain falls steeply above
+1.2 uA, so the stated range lies below the compression point of that corner
+(design note linear-top-loop-margins).
 
 The linear range and the overload figures of each corner are listed below.
-The DC range comes from the iphsweep bench on the schematic (``signoff sim
-signoff/sustz.toml iphsweep --corner C --schematic`` of 2026-12-22). The ramp
-range, the OUT levels and the ramp fall come from the overload bench in the
-signoff run, on a 0.5 uA/us ramp followed by a 20 uA pulse of 4 us. Swing is
-OUT at the top of the linear range less the dark level, and the ramp fall is
-the largest fall of OUT below its running peak between the top of the linear
-range and the end of the ramp.
+The DC range comes from the iphsweep bench on the schematic (``make review``
+of 2026-12-23, 1 % compression on a DC sweep). The ramp range, the OUT
+levels, the edge minimum and the ramp fall come from the overload bench in the
+signoff run, on a 0.5 uA/us ramp to 8 uA followed by pulses of 2, 3, 5 and
+20 uA. Swing is OUT at the top of the ramp range less the dark level. The edge
+minimum is the least OUT from the rising edge of the 20 uA pulse, relative to
+the dark level before it, and lasts about 30 ns. The ramp fall is the largest
+fall of OUT below its running peak on the ramp, at the corner's own supply and
+at 1.62 and 1.98 V.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 9 13 13 11 11 10 11 10
+   :widths: 12 8 11 11 10 10 9 11 9 9
 
    * - Corner
      - VDD (V)
@@ -242,65 +262,72 @@ range and the end of the ramp.
      - Dark OUT (V)
      - OUT at top (V)
      - Swing (mV)
-     - Least OUT in pulse (V)
+     - Least OUT in 20 uA pulse (V)
+     - Edge min (mV)
      - Ramp fall (mV)
    * - tt
      - 1.8
-     - 2.89
-     - 2.52
-     - 1.141
-     - 1.695
-     - 554
-     - 1.790
-     - 12.8
+     - 2.91
+     - 2.58
+     - 1.137
+     - 1.736
+     - 599
+     - 1.791
+     - -21.6
+     - 0
    * - ss_cold
      - 1.62
-     - 1.66
-     - 1.33
-     - 1.218
-     - 1.569
-     - 350
+     - 1.58
+     - 1.32
+     - 1.214
+     - 1.578
+     - 364
      - 1.612
-     - 10.7
+     - -47.7
+     - 0
    * - ss_hot
      - 1.62
-     - 2.14
-     - 1.79
-     - 1.084
-     - 1.558
-     - 474
+     - 2.09
+     - 1.80
+     - 1.079
+     - 1.572
+     - 493
      - 1.614
-     - 6.0
+     - -30.1
+     - 0
    * - ff_cold
      - 1.98
-     - above 3.1
-     - 3.28
-     - 1.168
-     - 1.751
-     - 583
-     - 1.959
-     - 15.7
+     - above 3
+     - 3.53
+     - 1.165
+     - 1.887
+     - 722
+     - 1.962
+     - -13.3
+     - 0
    * - ff_hot
      - 1.98
-     - above 3.1
-     - 4.04
-     - 1.037
-     - 1.794
-     - 756
-     - 1.963
-     - 6.3
+     - above 3
+     - 4.34
+     - 1.034
+     - 1.896
+     - 862
+     - 1.966
+     - -12.2
+     - 0
 
-During the 20 uA pulse OUT stays above its level at the top of the linear
-range at every corner, and it is back within 0.41 mV of dark 2 us after the
-pulse (rows overload_monotonic and overload_recovery in section 4). The clamp
-leaks at most 0.35 nA at the top of the linear range (ff_hot).
+During each pulse OUT stays at or above the highest OUT that the ramp reached
+at lower currents, by 3.7 mV at least (ff_cold, row overload_monotonic), and
+it is back within 0.70 mV of dark 2 us after the 20 uA pulse (row
+overload_recovery). The clamp leaks at most 0.44 nA into IN at the top of the
+linear range (ff_hot).
 
 Above the source current of S the output stage can feed Rf only with a fixed
 current, and IN starts to fall. An early hold in the clamp senses IN at the
-gates of an NMOS pair and mirrors its tail into OUT, so OUT keeps rising while
-IN falls towards the clamp's conduction level. On the slow ramp OUT falls at
-most 15.7 mV below its running peak (ff_cold, own row overload_ramp_fall). A
-supply crossing outside the five corners misses that row (section 13).
+gates of an NMOS pair and mirrors its tail 28:1 into OUT, so OUT keeps rising
+while IN falls towards the clamp's conduction level. On the slow ramp OUT
+never falls below its running peak at 1.62 or 1.98 V at any corner (row
+overload_ramp_fall, 25 mV max).
 
 7 Noise
 =======
@@ -322,25 +349,54 @@ datasheet-runs`` of 2026-12-22.
 .. image:: sustz_noise.png
    :width: 640
 
-The noise post script of the signoff run lists the largest shares of the
-output noise power at 100 kHz. At ff_hot and 70 C the output noise is
-99.5 nV/rtHz. The ten segments of Rf carry 3.43 % each (34.3 % in all), the
-diode XMN1 of the bias core 10.4 % and its output copy XMNO 4.7 %. No other
-device carries more than 3.43 %.
+The noise post script of the signoff run groups the shares of the output
+noise power at 100 kHz by device, with fingers and segments of one device
+counted together. The shares at ff_hot and 70 C, where the output noise is
+87.8 nV/rtHz, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Group
+     - Share (%)
+   * - Rf
+     - 44.0
+   * - MF (input follower)
+     - 19.6
+   * - MG (gain device)
+     - 15.7
+   * - Load: ML, MD, the sink and its resistors
+     - 15.3
+   * - VBN line: leg, diode, filter
+     - 2.2
+   * - VBP line: bias core, VBP diode, filter
+     - 1.8
+   * - R1
+     - 1.1
+   * - M4, M3, level shift, Rc, clamp, injector
+     - 0.4
+
+The two bias lines are held to 5 % each by the own rows noise_vbp_line and
+noise_vbn_line at every corner.
 
 8 Test mode
 ===========
 
-While TEST_EN is high, the sequencer enables the injector after its
-synchroniser, toggles INJ_ON every 32 clocks and raises VALID at the end of the
-first full INJ_ON period. Each INJ_ON edge steps OUT by 500 nA times the
-transimpedance, about 100 mV. The tester divides the settled steps after VALID
-by its IREF_TEST current. TEST_EN low or RST_N low clears the sequencer at
-once without a clock, and the raw TEST_EN also gates the injector, so leaving
-test mode never depends on CLK.
+While TEST_EN is high and READY from the core's start-up timer is high, the
+sequencer enables the injector after its synchroniser, toggles INJ_ON every 32
+clocks and raises VALID at the end of the first full INJ_ON period. Each INJ_ON
+edge steps OUT by 500 nA times the transimpedance, about 100 mV. The tester
+divides the settled steps after VALID by its IREF_TEST current. TEST_EN low,
+RST_N low or READY low clears the sequencer at once without a clock, and the
+raw TEST_EN also gates the injector, so leaving test mode never depends on
+CLK. While TEST_EN is high the injector also charges the tester pin with a
+boost current that fades out below the mirror diode's level, so the reference
+is present when VALID rises even if IREF_TEST arrives with VDD. The boost and
+its threshold draw 3.6 to 5.3 uA in test mode only.
 
 The timing of test mode is listed below, from the teststep bench at the five
-corners of the signoff run unless stated.
+corners of the signoff run.
 
 .. list-table::
    :header-rows: 1
@@ -355,22 +411,23 @@ corners of the signoff run unless stated.
    * - INJ_ON period (4 us high, 4 us low)
      - 8
      - us
-   * - VALID after TEST_EN rises
+   * - VALID after TEST_EN rises, channel settled
      - 8.13
      - us
-   * - TEST_EN after VDD is up, channel settled (worst ss_cold)
-     - 15
-     - us min
-   * - TEST_EN after IREF_TEST is applied, 30 pF charged by 500 nA
-     - 80
-     - us min
+   * - VALID after the start of a 2 us supply ramp, TEST_EN high throughout
+     - 25.8 to 35.4
+     - us
+   * - Error of every step after VALID in that case
+     - -1.94 to +0.55
+     - %
 
 IREF_TEST must only be applied with VDD up, because the tester current would
 otherwise flow through the gate switch into the unpowered n-well. The test
-step error rows in section 4 cover the corners, 20 mismatch samples and a run
-from a 0 V supply ramp with TEST_EN 83 us after the ramp. The exit row holds
-OUT within 1 mV of dark 1.5 to 2 us after TEST_EN falls with INJ_ON high and
-CLK stopped.
+step error rows in section 4 cover the corners, 20 mismatch samples, a run
+from a 0 V supply ramp with TEST_EN 83 us after the ramp, and a run with
+TEST_EN and CLK running from the start of the ramp and IREF_TEST from 1 us
+after it. The exit row holds OUT within 1 mV of dark 1.5 to 2 us after TEST_EN
+falls with INJ_ON high and CLK stopped.
 
 The test-mode waveform at tt is shown below, plotted by doc/plots.py from
 teststep.txt of the signoff run. The bench steps its own photocurrent source
@@ -383,13 +440,21 @@ by 500 nA first, then TEST_EN rises at 4 us and falls at 25 us.
 ==========
 
 The bias starts from a 0 V supply ramp of 2 us and of 1 ms at every corner
-(row startup in section 4). The dark level of OUT follows VBN behind its
-filter, so a switch across the VBN filter resistor is held closed by a timer
-until the bias has settled. After a 2 us ramp the switch opens 15.6 us (ff_hot)
-to 29.7 us (ss_cold) after the end of the ramp, and OUT is within 1 mV of its
-dark level after 14.8 us at worst (ss_cold, stretch row startup_settle). After
-a 1 ms ramp OUT has settled by the end of the ramp at every corner. The
-channel can therefore be used 15 us after VDD reaches its operating level.
+(row startup in section 4). The dark level of OUT follows VBN and VBP behind
+their filters, so switches across both filter resistors are held closed by a
+timer until the bias has settled, and READY rises when the timer ends. After
+a 2 us ramp OUT is within 1 mV of its dark level after 17.2 us at worst
+(ss_cold, stretch row startup_settle), and after a 1 ms ramp it has settled by
+the end of the ramp at every corner. The channel can therefore be used 20 us
+after VDD reaches its operating level.
+
+A dip of VDD re-arms the timer. When VDD falls to 0.5 V for 10 us and
+returns, the rising edge of the timer's inverter empties the timer capacitor,
+so both filters are bypassed again, and OUT is within 1 mV of dark 2.0 to
+7.1 us after VDD returns (own row startup_dip, 20 us max). READY follows VDD
+while VDD is below about 1.5 V and falls once the timer restarts. The
+sequencer clears its count while READY is low, so this short high cannot
+raise VALID (design note ready-low-supply).
 
 10 Layout
 =========
