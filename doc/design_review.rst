@@ -286,7 +286,7 @@ design review weighs: noise, power, recovery from a supply dip, overload at
 both supply ends, the loop near the top of the linear range, VALID after
 power-up and the model bins of the schematic. Each finding was shown by a
 simulation of the landed netlist. ``signoff run`` below is the run of
-2026-12-22 with the redrawn core, in which sustz_core is the C-only extraction
+2026-12-23 with the redrawn core, in which sustz_core is the C-only extraction
 of its drawing.
 
 .. list-table::
@@ -305,12 +305,12 @@ of its drawing.
      - medium
      - RBP of 5.6 MOhm with CBP of 1.46 pF (19.5 kHz), shorted by the
        power-up bypass as RBN is. The sink and the VBN diode units run at
-       L = 20 um, each with a 0.15 MOhm source resistor, and CBN is
+       L = 20 um, each with a 75 kOhm source resistor, and CBN is
        2.05 pF. The noise post script prints shares by device group.
-     - ``signoff run``: noise 0.415 to 0.479 pA/rtHz at 70 C (limit 0.6,
+     - ``signoff run``: noise 0.422 to 0.486 pA/rtHz at 70 C (limit 0.6,
        target 0.5). Own rows noise_vbp_line and noise_vbn_line (5 % max):
-       at most 1.77 and 1.27 %. The planted fault vbn_filter_short raises
-       the VBN line to 7.7 to 7.9 % and is caught by noise_vbn_line. Design
+       at most 1.79 and 2.17 %. The planted fault vbn_filter_short raises
+       the VBN line to 11.2 to 12.0 % and is caught by noise_vbn_line. Design
        notes vbp-filter-noise and vbn-filter-fault.
    * - DR20
      - After a 10 us dip of VDD to 0.5 V, OUT needed 87 us to return
@@ -321,9 +321,9 @@ of its drawing.
        into KICK, which empties T, so the timer runs in full after every
        dip. The timer's first inverter is skewed high, so T left at the dip
        level reads as low at ss_cold, and READY has a slow edge.
-     - Own row startup_dip (20 us max) in ``signoff run``: 3.2 to 13.7 us
-       after VDD returns. startup_settle after a 2 us ramp: 8.5 to
-       19.1 us (stretch). READY follows VDD below about 1.5 V, which the
+     - Own row startup_dip (20 us max) in ``signoff run``: 2.0 to 7.1 us
+       after VDD returns. startup_settle after a 2 us ramp: 7.0 to
+       17.2 us (stretch). READY follows VDD below about 1.5 V, which the
        sequencer's clear on READY low makes harmless. Design notes
        dip-rearm, dip-rearm-extracted and ready-low-supply.
    * - DR21
@@ -334,7 +334,7 @@ of its drawing.
        The step to 16 uW was not taken, because it would cut the source of
        S and the current of G.
      - ``power`` in ``signoff run``: 19.68 uW at tt. ``signoff sim ...
-       power``: 29.79 uW at ff_hot and 13.70 uW at ss_cold. Every row is
+       power``: 29.82 uW at ff_hot and 13.70 uW at ss_cold. Every row is
        met at the five corners and over mismatch, and ``make crossings``
        (section 5). Design note power-cuts.
    * - DR22
@@ -343,8 +343,8 @@ of its drawing.
      - low
      - The bench prints the least OUT from the edge of each pulse as
        edge_min_mv, relative to the dark level before the pulse.
-     - ``overload`` in ``signoff run``: edge_min_mv -12.3 (ff_hot) to
-       -45.5 mV (ss_cold, 1.62 V), on the 20 uA pulse, for about 30 ns. It
+     - ``overload`` in ``signoff run``: edge_min_mv -12.2 (ff_hot) to
+       -47.7 mV (ss_cold, 1.62 V), on the 20 uA pulse, for about 30 ns. It
        gates nothing and is stated in the datasheet.
    * - DR26
      - The OUT pole falls as DC photocurrent takes current from MS, so the
@@ -355,7 +355,7 @@ of its drawing.
        1 % compression (1.32 uA at ss_cold on the ramp) and the end of the
        loop's margins.
      - Own rows phase_margin_linear_top and peaking_linear_top at 1.2 uA in
-       ``signoff run``: at least 62.0 deg and at most 0.38 dB. Design note
+       ``signoff run``: at least 62.4 deg and at most 0.68 dB. Design note
        linear-top-loop-margins.
    * - DR29
      - With TEST_EN high through power-up, VALID rose about 9 us after the
@@ -365,7 +365,8 @@ of its drawing.
        holds its count cleared while READY is low. The injector charges the
        30 pF tester pin with a boost that fades below the diode's level.
      - Own row test_step_powerup_en in ``signoff run``: every step after
-       VALID within -1.92 to +0.55 %; VALID 25.9 to 35.5 us after the start of the ramp.
+       VALID within -1.94 to +0.55 %; VALID 25.8 to 35.4 us after the
+       start of the ramp.
        ``sequencer`` bench with READY cases: 0 failures and 0 unknowns.
        Design notes powerup-test-enable and injector-pin-boost.
    * - DR30
@@ -378,7 +379,7 @@ of its drawing.
        50 nA.
      - Own row overload_ramp_fall at 1.62 and 1.98 V in ``signoff run``:
        0 mV at every corner. overload_monotonic on pulses of 2, 3, 5 and
-       20 uA: 3.77 mV at least. Design notes overload-ramp-high-supply and
+       20 uA: 3.73 mV at least. Design notes overload-ramp-high-supply and
        overload-pulse-transition.
    * - DR31
      - The schematic gave each device its whole width while the drawing
@@ -388,9 +389,9 @@ of its drawing.
      - Every core device carries nf as drawn, which under ngbehavior=hsa
        bins on one finger's width. The core is redrawn to the netlist, with
        the sink and VBN diode units in one row.
-     - ``noise`` and ``psrr`` on both views: 0.479 against 0.489 pA/rtHz
-       and VBP share 1.77 against 2.28 % at ff_hot, dark level within
-       2.5 mV. Design note fingers-as-drawn.
+     - ``noise`` and ``psrr`` on both views: 0.486 against 0.496 pA/rtHz
+       and VBP share 1.79 against 2.28 % at ff_hot, dark level within
+       2.4 mV. Design note fingers-as-drawn.
 
 5 Crossings
 ===========
@@ -399,9 +400,10 @@ The crossings of ``make crossings`` are listed below. M4, MSS, the sink and MG
 give their least Vds - Vdsat in mV, taken at the top of a 500 nA pulse and in
 the dark (``levels`` on the schematic). The phase margin, peaking, noise and
 test-step error come from the extraction. The ramp fall, the clamp leakage at
-the top of the linear range and overload_monotonic (OUT during the 20 uA pulse
-above its linear top) come from ``overload``. The run was made once on
-2026-12-22 with the early hold of DR18 in the clamp.
+the top of the linear range and overload_monotonic (OUT during the pulses of
+2, 3, 5 and 20 uA above the ramp's level at lower currents) come from
+``overload``. The run was made once on 2026-12-23 with the core and clamp of
+section 4, after the change of design note sf-crossing-loop.
 
 .. list-table::
    :header-rows: 1
@@ -421,135 +423,135 @@ above its linear top) come from ``overload``. The run was made once on
      - Leak (nA)
      - Overload (mV)
    * - sf, 0 C, 1.62 V
-     - 0.299
-     - 313
-     - 323
-     - 183
-     - 253
-     - 65.1
-     - 0.19
-     - 0.452
-     - -0.11
-     - 4.2
-     - 0.05
-     - 56
-   * - sf, 70 C, 1.62 V
-     - 0.327
-     - 422
-     - 430
-     - 175
-     - 267
-     - 64.9
-     - 0.25
-     - 0.503
-     - -0.09
-     - 1.9
-     - 0.20
-     - 67
-   * - fs, 0 C, 1.62 V
-     - 0.555
-     - 196
-     - 203
-     - 426
-     - 510
-     - 64.8
-     - 0.17
-     - 0.477
-     - -0.35
-     - 8.3
-     - 0.00
-     - 36
-   * - fs, 70 C, 1.62 V
-     - 0.584
-     - 303
+     - 0.323
+     - 307
      - 308
+     - 121
+     - 277
+     - 66.6
+     - 0.33
+     - 0.396
+     - -0.13
+     - 0.0
+     - 0.07
+     - 6.4
+   * - sf, 70 C, 1.62 V
+     - 0.347
      - 419
-     - 524
-     - 64.5
-     - 0.22
-     - 0.513
-     - -0.30
-     - 4.5
-     - 0.08
-     - 49
-   * - ff, 70 C, 1.62 V
-     - 0.459
-     - 400
-     - 406
-     - 299
-     - 400
-     - 65.2
-     - 0.22
-     - 0.501
-     - -0.11
-     - 1.8
-     - 0.20
-     - 60
-   * - ss, low passives, 0 C, 1.62 V
-     - 0.434
-     - 216
-     - 223
-     - 306
-     - 386
-     - 61.1
-     - 0.37
-     - 0.527
-     - -0.33
-     - 8.4
-     - 0.00
-     - 37
-   * - ss, low passives, 70 C, 1.62 V
-     - 0.464
-     - 318
-     - 324
-     - 299
-     - 402
-     - 60.6
-     - 0.45
-     - 0.569
-     - -0.29
-     - 4.8
-     - 0.08
-     - 51
-   * - ff, high passives, 0 C, 1.98 V
-     - 0.424
-     - 645
-     - 654
-     - 302
-     - 379
-     - 69.0
-     - 0.05
-     - 0.404
-     - +0.38
-     - 17.8
-     - 0.12
-     - 239
-   * - ff, high passives, 70 C, 1.98 V
+     - 416
+     - 85
+     - 286
+     - 61.5
+     - 0.35
      - 0.449
-     - 759
-     - 765
+     - -0.13
+     - 0.0
+     - 0.24
+     - 5.5
+   * - fs, 0 C, 1.62 V
+     - 0.578
+     - 183
+     - 190
+     - 372
+     - 532
+     - 70.5
+     - 0.38
+     - 0.396
+     - -0.39
+     - 0.3
+     - 0.00
+     - 4.6
+   * - fs, 70 C, 1.62 V
+     - 0.603
      - 292
-     - 390
+     - 297
+     - 336
+     - 543
+     - 68.6
+     - 0.43
+     - 0.448
+     - -0.33
+     - 0.0
+     - 0.10
+     - 7.3
+   * - ff, 70 C, 1.62 V
+     - 0.475
+     - 392
+     - 395
+     - 211
+     - 416
      - 69.4
-     - 0.08
-     - 0.453
-     - +0.05
-     - 6.1
-     - 0.30
+     - 0.39
+     - 0.447
+     - -0.12
+     - 0.0
+     - 0.24
+     - 5.4
+   * - ss, low passives, 0 C, 1.62 V
+     - 0.458
+     - 205
+     - 207
+     - 244
+     - 410
+     - 65.9
+     - 0.61
+     - 0.444
+     - -0.36
+     - 0.0
+     - 0.00
+     - 8.3
+   * - ss, low passives, 70 C, 1.62 V
+     - 0.486
+     - 309
+     - 309
      - 208
+     - 423
+     - 64.4
+     - 0.67
+     - 0.501
+     - -0.30
+     - 0.0
+     - 0.11
+     - 2.9
+   * - ff, high passives, 0 C, 1.98 V
+     - 0.443
+     - 636
+     - 642
+     - 238
+     - 397
+     - 76.6
+     - 0.17
+     - 0.359
+     - 0.40
+     - 0.0
+     - 0.16
+     - 8.6
+   * - ff, high passives, 70 C, 1.98 V
+     - 0.463
+     - 754
+     - 754
+     - 199
+     - 404
+     - 75.3
+     - 0.20
+     - 0.410
+     - 0.07
+     - 0.0
+     - 0.38
+     - 8.6
 
-The test-step error at the crossings lies between -0.35 and +0.38 %, and the
-test-exit residual within 0.037 mV. Every crossing meets the own rows of the
+The test-step error at the crossings lies between -0.39 and +0.40 %, and the
+test-exit residual within 0.15 mV. Every crossing meets the own rows of the
 overload bench.
 
-5 Mismatch
+6 Mismatch
 ==========
 
-Over the 20 fixed-seed samples of channel_typical at tt (``signoff run``, all
-devices with the kit's mismatch), the dark OUT level is 1140.3 mV on average
-with a sigma of 5.8 mV (1129.7 to 1149.0 mV). This spread is the untrimmed
-output offset. The nominal extracted channel sits at 1140.7 mV, 14.5 mV above
-the schematic (1126.2 mV, ``signoff sim ... channel --schematic``), because
-the drawn fingers fall in other model bins. The model bench repeats
-the dark level over the same 20 seeds on its own block decks at tt and gives
-a sigma of 5.82 mV (``signoff run``).
+Over the 20 fixed-seed samples of channel_typical at tt (``signoff run`` of
+2026-12-23, all devices with the kit's mismatch), the dark OUT level is
+1137.7 mV on average with a sigma of 5.1 mV (1129.9 to 1148.4 mV). This spread
+is the untrimmed output offset. The nominal extracted channel sits at
+1136.9 mV, 0.8 mV below the schematic (1137.7 mV, ``signoff sim ... channel
+--schematic``), now that the schematic carries the drawn fingers. The model
+bench repeats the dark level over the same 20 seeds on its own block decks at
+tt and gives a sigma of 5.14 mV (``signoff run``).

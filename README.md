@@ -19,62 +19,62 @@ IREF_TEST, TEST_EN                  [BIAS] beta multiplier + start-up -> IBIAS
 CLK, RST_N, TEST_EN -> [SEQ] -> INJ_EN, INJ_ON, VALID
 ```
 
-The gain stage G has a self-bootstrapped PMOS load: a follower holds the load's source one Vsg above B, so the load mirrors a diode at a fixed Vsd. The load mirror runs at N = 2.5, and its sink is degenerated and filtered, so the gain stage draws 2.5 uA through MG with 1 uA in the diode. An input clamp (sustz_clamp) supplies photocurrent above the linear range from VDD and holds OUT at its top, so a bright source never reads as dark. The bias lines VBP and VBN are RC filtered below 20 kHz, and a timer in the core shorts both filter resistors at power-up and again after every supply dip. The same timer gives READY, which the sequencer waits for before it counts towards VALID. Each block is one subcircuit under circuits/. The sequencer is SystemVerilog (rtl/), co-simulated in ngspice through d_cosim on Icarus.
+The gain stage G has a self-bootstrapped PMOS load: a follower holds the load's source one Vsg above B, so the load mirrors a diode at a fixed Vsd. The load mirror runs at N = 2.5, and its sink is long and degenerated, so the gain stage draws 2.5 uA through MG with 1 uA in the diode. An input clamp (sustz_clamp) supplies photocurrent above the linear range from VDD and holds OUT at its top, so a bright source never reads as dark. The bias lines VBP and VBN are RC filtered below 20 kHz, and a timer in the core shorts both filter resistors at power-up and again after every supply dip. The same timer gives READY, which the sequencer waits for before it counts towards VALID. Each block is one subcircuit under circuits/. The sequencer is SystemVerilog (rtl/), co-simulated in ngspice through d_cosim on Icarus.
 
 The amplifier core (sustz_core: the three stages, Rf, Cf, Rc, Cc, the bias branches and the start-up timer) is drawn by the gdstk script layout/sustz_core.py, which writes build/gds/sustz_core.gds. Every schematic device of the core carries the fingers of its drawing. The bias, clamp, injector and sequencer stay schematics. The Python model (sustz/model.py) takes its parameters from block decks at each corner and carries the transimpedance, noise, offset, large-signal limits and long pulse-train records. The sequencer goes through the stock OpenROAD flow on sky130hd by flow/run.sh.
 
 ## 2 Results
 
-The following figures come from `signoff run signoff/sustz.toml` of 2026-12-22 at the five corners (tt; ss 1.62 V at 0 and 70 C with high passives; ff 1.98 V at 0 and 70 C with low passives). Every bench simulates sustz_core as the C-only extraction of its drawing, with the other blocks as schematics (signoff marks these rows "met on the schematic" because those blocks are not drawn). The run ended SIGNOFF PASS.
+The following figures come from `signoff run signoff/sustz.toml` of 2026-12-23 at the five corners (tt; ss 1.62 V at 0 and 70 C with high passives; ff 1.98 V at 0 and 70 C with low passives). Every bench simulates sustz_core as the C-only extraction of its drawing, with the other blocks as schematics (signoff marks these rows "met on the schematic" because those blocks are not drawn). The run ended SIGNOFF PASS.
 
-| Row                                     | Limit        | Worst         | Where              |
-|-----------------------------------------|--------------|---------------|--------------------|
-| Step transimpedance, tt, 20 samples     | 180 to 220 k | 202.6 k       | tt sample 19       |
-| Step transimpedance, corners            | 150 to 250 k | 233.0 k       | ss_hot             |
-| Transimpedance at 10 kHz                | 150 to 250 k | 232.9 k       | ss_hot             |
-| Bandwidth                               | 2 MHz min    | 3.58 MHz      | ss_hot             |
-| Peaking                                 | 1 dB max     | 0.24 dB       | ff_hot             |
-| Phase margin                            | 50 deg min   | 62.8 deg      | ff_hot             |
-| Phase margin at 1.2 uA of DC light      | 50 deg min   | 62.0 deg      | ff_cold            |
-| Peaking at 1.2 uA of DC light           | 1 dB max     | 0.38 dB       | ff_hot             |
-| Noise at 100 kHz, 70 C                  | 0.6 pA/rtHz  | 0.479         | ff, 1.98 V         |
-| Noise share of the VBP and VBN lines    | 5 % max each | 1.77 %, 1.27 % | ff, 1.98 V        |
-| Supply power, tt                        | 32 uW max    | 19.68 uW      | tt                 |
-| Bias start-up current                   | 100 nA min   | 400 nA        | ss_cold, 2 us ramp |
-| Settled at OUT after power-up (stretch) | 20 us max    | 19.1 us       | ss_cold            |
-| Settled at OUT after a dip to 0.5 V     | 20 us max    | 13.7 us       | ff_cold            |
-| Test-step error, corners                | 10 % max     | +0.42 %       | ff_cold            |
-| Test-step error, 20 samples             | 10 % max     | -1.67 %       | tt sample 11       |
-| Test-step error after power-up          | 10 % max     | -1.17 %       | ss_hot             |
-| Test steps, TEST_EN high from power-up  | 10 % max     | -1.92 %       | ss_hot             |
-| Overload, OUT above the lower ramp      | 0 mV min     | 3.77 mV       | ff_cold            |
-| Overload recovery after 2 us            | 5 mV max     | 0.72 mV       | ff_hot             |
-| Overload, fall on a slow ramp, 1.62 and 1.98 V | 25 mV max | 0 mV    | every corner       |
-| Sequencer bench failures                | 0            | 0             | Icarus             |
-| Sequencer reset unknowns                | 0            | 0             | Icarus             |
-| Model against transistors, 10 kHz       | 5 % max      | +0.10 %       | ss_cold, model     |
-| Route violations of the sequencer       | 0            | 0             | OpenROAD, sky130hd |
-| Sequencer slack, slow and fast          | 0 ns min     | 0.158 ns      | fast Liberty       |
-| Compression at 3 uA, 1.62 V (stretch)   | 1 % max      | 47.0 %, unmet | ss_cold, model     |
-| Swing at 3 uA, 1.62 V (stretch)         | 600 mV min   | 356 mV, unmet | ss_cold, model     |
+| Row                                     | Limit        | Worst          | Where              |
+|-----------------------------------------|--------------|----------------|--------------------|
+| Step transimpedance, tt, 20 samples     | 180 to 220 k | 202.9 k        | tt sample 14       |
+| Step transimpedance, corners            | 150 to 250 k | 233.1 k        | ss_hot             |
+| Transimpedance at 10 kHz                | 150 to 250 k | 232.9 k        | ss_hot             |
+| Bandwidth                               | 2 MHz min    | 3.00 MHz       | ss_hot             |
+| Peaking                                 | 1 dB max     | 0.55 dB        | ff_hot             |
+| Phase margin                            | 50 deg min   | 66.3 deg       | ff_hot             |
+| Phase margin at 1.2 uA of DC light      | 50 deg min   | 62.4 deg       | ff_hot             |
+| Peaking at 1.2 uA of DC light           | 1 dB max     | 0.68 dB        | ff_hot             |
+| Noise at 100 kHz, 70 C                  | 0.6 pA/rtHz  | 0.486          | ff, 1.98 V         |
+| Noise share of the VBP and VBN lines    | 5 % max each | 1.79 %, 2.17 % | ff, 1.98 V         |
+| Supply power, tt                        | 32 uW max    | 19.68 uW       | tt                 |
+| Bias start-up current                   | 100 nA min   | 400 nA         | ss_cold, 2 us ramp |
+| Settled at OUT after power-up (stretch) | 20 us max    | 17.2 us        | ss_cold            |
+| Settled at OUT after a dip to 0.5 V     | 20 us max    | 7.1 us         | ss_cold            |
+| Test-step error, corners                | 10 % max     | +0.43 %        | ff_cold            |
+| Test-step error, 20 samples             | 10 % max     | +1.55 %        | tt sample 16       |
+| Test-step error after power-up          | 10 % max     | -1.16 %        | ss_hot             |
+| Test steps, TEST_EN high from power-up  | 10 % max     | -1.94 %        | ss_hot             |
+| Overload, OUT above the lower ramp      | 0 mV min     | 3.73 mV        | ff_cold            |
+| Overload recovery after 2 us            | 5 mV max     | 0.70 mV        | ff_hot             |
+| Overload, fall on a slow ramp, 1.62 and 1.98 V | 25 mV max | 0 mV     | every corner       |
+| Sequencer bench failures                | 0            | 0              | Icarus             |
+| Sequencer reset unknowns                | 0            | 0              | Icarus             |
+| Model against transistors, 10 kHz       | 5 % max      | +0.10 %        | ss_cold, model     |
+| Route violations of the sequencer       | 0            | 0              | OpenROAD, sky130hd |
+| Sequencer slack, slow and fast          | 0 ns min     | 0.158 ns       | fast Liberty       |
+| Compression at 3 uA, 1.62 V (stretch)   | 1 % max      | 47.0 %, unmet  | ss_cold, model     |
+| Swing at 3 uA, 1.62 V (stretch)         | 600 mV min   | 357 mV, unmet  | ss_cold, model     |
 
 Supply power at tt is 19.68 uW (10.9 uA), 23 % above the 16 uW headline of the specification and within its 32 uW limit. At ff_hot the channel draws 29.79 uW (`signoff sim signoff/sustz.toml power --corner ff_hot`). The last 3.7 uW would have to come from the source of S and the current of G, which set the linear range and the bandwidth, so that step was not taken (design note power-cuts).
 
-`signoff run signoff/sustz_core.toml` of the same day holds the drawn core alone to zero DRC errors in Magic and KLayout, an LVS match in netgen and its transimpedance at 10 kHz (173.6 to 232.9 kOhm, extracted), and ends SIGNOFF PASS. The core measures 376.8 by 108.0 um (40,697 um2), most of it the res_high_po segments of the two bias filters. The extracted wiring capacitance of its nodes is listed below, summed over the capacitors of the extracted netlist of that run.
+`signoff run signoff/sustz_core.toml` of the same day holds the drawn core alone to zero DRC errors in Magic and KLayout, an LVS match in netgen and its transimpedance at 10 kHz (173.6 to 232.8 kOhm, extracted), and ends SIGNOFF PASS. The core measures 366.6 by 108.0 um (39,595 um2), most of it the res_high_po segments of the two bias filters. The extracted wiring capacitance of its nodes is listed below, summed over the capacitors of the extracted netlist of that run.
 
 | Net   | Wiring (fF) |
 |-------|------------:|
-| B     | 26.4        |
+| B     | 26.2        |
 | G     | 16.8        |
 | Y     | 49.7        |
-| OUT   | 74.8        |
+| OUT   | 73.8        |
 | IN    | 9.0         |
-| FB    | 31.2        |
+| FB    | 30.0        |
 | READY | 23.5        |
 
 ![Layout of sustz_core](doc/sustz_core_layout.png)
 
-The stated linear range is 1.2 uA at every corner, the lesser of 1 % compression (1.32 uA at ss_cold on the overload ramp) and the photocurrent at which the loop keeps 50 deg and 1 dB. The channel is usable 20 us after VDD reaches its operating level (OUT within 1 mV of dark, worst ss_cold), and 14 us after VDD returns from a dip. With TEST_EN high from power-up, VALID rises 25.9 to 35.5 us after the start of the supply ramp, once READY has risen and a full INJ_ON period has passed. IREF_TEST must only be applied with VDD up, and the injector charges its 30 pF of pad and cable while TEST_EN is high. The two stretch rows on the model are out of reach at 1.62 V, because 600 mV above the dark level lies above the supply; they stand in signoff/pending with three recorded attempts. The bias, clamp and injector are not drawn yet and are listed there too. The design review table holds each finding, its fix and the run that covers it.
+The stated linear range is 1.2 uA at every corner, the lesser of 1 % compression (1.32 uA at ss_cold on the overload ramp) and the photocurrent at which the loop keeps 50 deg and 1 dB. The channel is usable 20 us after VDD reaches its operating level (OUT within 1 mV of dark, worst ss_cold), and 8 us after VDD returns from a dip. With TEST_EN high from power-up, VALID rises 25.8 to 35.4 us after the start of the supply ramp, once READY has risen and a full INJ_ON period has passed. IREF_TEST must only be applied with VDD up, and the injector charges its 30 pF of pad and cable while TEST_EN is high. The two stretch rows on the model are out of reach at 1.62 V, because 600 mV above the dark level lies above the supply; they stand in signoff/pending with three recorded attempts. The bias, clamp and injector are not drawn yet and are listed there too. The design review table holds each finding, its fix and the run that covers it.
 
 The datasheet (doc/datasheet.rst) gives every row at minimum, typical and maximum over the five corners with the view and run of each figure, and adds the supply rejection, the noise spectrum, the linear range per supply, test-mode timing, the model's parameters and long records, and the flow's results. `make datasheet-runs`, `make tables` and `make plots` refresh its tables and plots from a signoff run.
 

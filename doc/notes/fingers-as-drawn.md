@@ -16,17 +16,17 @@ The drawing follows the finger widths below. The PMOS mirror units (M4, MSS, the
 
 ## Schematic against extraction
 
-With the fingers as drawn, the two views of the redrawn core differ as listed below, from `signoff run signoff/sustz.toml` (extraction) and `signoff sim signoff/sustz.toml BENCH --corner C --schematic` of the same netlist. The noise row is taken at 70 C.
+With the fingers as drawn, the two views of the redrawn core differ as listed below, from `signoff run signoff/sustz.toml` of 2026-12-23 (extraction; psrr from `make datasheet-runs` of the same day) and `signoff sim signoff/sustz.toml BENCH --corner C --schematic` of the same netlist. The noise row is taken at 70 C.
 
-| Figure                              | Corner | Extraction | Schematic |
-|-------------------------------------|--------|-----------:|----------:|
-| noise.in_100k_pa                    | ff_hot | 0.479      | 0.489     |
-| noise.share_vbp_pct                 | ff_hot | 1.77       | 2.28      |
-| noise.share_vbn_pct                 | ff_hot | 1.27       | 1.53      |
-| psrr.dark_out_mv                    | tt     | 1136.9     | 1137.8    |
-| psrr.dark_out_mv                    | ss_cold| 1213.8     | 1213.2    |
-| psrr.dark_out_mv                    | ff_hot | 1034.2     | 1036.7    |
-| loop.pm_deg                         | ff_hot | 62.8       | 75.1      |
-| ac.bw_mhz                           | ss_hot | 3.58       | 3.12      |
+| Figure                              | Corner  | Extraction | Schematic |
+|-------------------------------------|---------|-----------:|----------:|
+| noise.in_100k_pa                    | ff_hot  | 0.486      | 0.496     |
+| noise.share_vbp_pct                 | ff_hot  | 1.79       | 2.28      |
+| noise.share_vbn_pct                 | ff_hot  | 2.17       | 2.55      |
+| psrr.dark_out_mv                    | tt      | 1136.9     | 1137.7    |
+| psrr.dark_out_mv                    | ss_cold | 1213.7     | 1213.2    |
+| psrr.dark_out_mv                    | ff_hot  | 1034.3     | 1036.7    |
+| loop.pm_deg                         | ff_hot  | 66.3       | 72.4      |
+| ac.bw_mhz                           | ss_hot  | 3.00       | 2.86      |
 
-The noise and the dark level now agree within 2 % and 2.5 mV, where the VBP line's share differed by 10 points and the dark level by 10 to 19 mV before. The phase margin and bandwidth still differ, because the schematic of a drawn block carries no estimated wire loads, so the loop's margins are judged on the extraction alone.
+The noise and the dark level now agree within 2 % and 2.4 mV, where the VBP line's share differed by 10 points and the dark level by 10 to 19 mV before. The phase margin and bandwidth still differ, because the schematic of a drawn block carries no estimated wire loads, so the loop's margins are judged on the extraction alone.
