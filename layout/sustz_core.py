@@ -73,26 +73,27 @@ RES = {
 SEGMENT = 45
 
 # MIM capacitors, left to right over the resistors. The top plate comes first.
-# The timer and its kick sit near the channel, because the kick works against
-# the wiring capacitance of KICK.
+# Each filter MIM lies over its own resistor, whose segments take about the
+# same area for the filter's time constant.
 CAP = {
-    #         w    l    top     bottom
-    "xcbp": (27,  27,  "VBP",  "VDD"),
-    "xcbn": (32,  32,  "VBN",  "VSS"),
-    "xcc":  (20,  20,  "C",    "VSS"),
-    "xct":  (20,  13,  "T",    "VSS"),
-    "xck":  (7,   7,   "FAST", "KICK"),
-    "xcf":  (8,   8,   "OUT",  "FB"),
+    #         w    l    top     bottom  over
+    "xcbp": (27,  27,  "VBP",  "VDD",  "xrbp"),
+    "xcbn": (32,  32,  "VBN",  "VSS",  "xrbn"),
+    "xcc":  (20,  20,  "C",    "VSS",  None),
+    "xct":  (20,  13,  "T",    "VSS",  None),
+    "xck":  (7,   7,   "FAST", "KICK", None),
+    "xcf":  (8,   8,   "OUT",  "FB",   None),
 }
 
 # ---- Placement ----------------------------------------------------------------
 # MOS rows from bottom to top: name, place, kind, body net and islands. A row
 # is placed in the column right of the channel or above the passives, where it
 # ends at the channel. An island is one diffusion, with a shorted dummy at each
-# end. The input row is closed by a guard ring. The sink row lies on the load
-# row, so that G stays short. Each sink and VBN diode unit has a degeneration
-# resistor of its own, so no two of them share a strip, and they lie as
-# islands of one row with the diode units either side of the sink pair.
+# end. The input row is closed by a guard ring. The two sink rows lie on the
+# load row, so that G stays short. Each sink and VBN diode unit has a
+# degeneration resistor of its own, so no two of them share a strip. The units
+# lie as islands in two rows, the diode units on a diagonal and the sink units
+# on the other, which also halves the width of the column.
 
 ROWS = [
     ("input",  "column", "n", "VSS", [["xmf"]]),
@@ -100,8 +101,8 @@ ROWS = [
     ("shift",  "column", "p", "OUT", [["xms"]]),
     ("load",   "column", "p", "Y",   [("Y", "xml", "B", "xml", "Y", "xmd", "G", "xmd", "Y",
                                        "xml", "B", "xml", "Y", "xm3", "VSS", "xm3", "Y", "xml", "B")]),
-    ("sink",   "column", "n", "VSS", [("NS1", "xmnb1", "VBND"), ("KS1", "xmk1", "G", "xmk2", "KS2"),
-                                      ("NS2", "xmnb2", "VBNN")]),
+    ("sink",   "column", "n", "VSS", [("NS1", "xmnb1", "VBND"), ("KS1", "xmk1", "G")]),
+    ("sink2",  "column", "n", "VSS", [("G", "xmk2", "KS2"), ("VBNN", "xmnb2", "NS2")]),
     ("timer",  "above",  "n", "VSS", [("T", "xmtd", "VSS"), ("KICK", "xmkd", "VSS"), ("T", "xmtk", "VSS"),
                                       ("FAST", "xmtin", "VSS"), ("VSS", "xmrn", "READY"), ("DS", "xmdn", "DEAD"),
                                       ("IBIAS", "xmbp", "VBP"), ("VBN", "xmby", "VBND"),
@@ -118,10 +119,14 @@ GUARDED = {"input"}
 # only near nets that follow it, one slot away, because its coupling to A acts
 # as a Miller capacitance of MG and its capacitance to the rails adds peaking.
 # The first band track lies next to the outer guard ring, which closes a ring
-# of its own around it.
+# of its own around it. The timer row lies beside the top of the column, so the
+# nets of the timer row alone come first and those of the column alone last.
+# Their tracks then never run past each other, and only the tracks of the
+# nets that both use need the lift of the floor plan.
 
-SPINES = ["VSS", "FAST", "KICK", "READY", "T", "DEAD", "VBNP", "VBNN", "NS1", "NS2", "DS", "KS1", "KS2",
-          "A", "IBIAS", "VBP", "VBND", "VBN", "VDD", "Y", "G", "", "B", "", "OUT"]
+SPINES = ["FAST", "KICK", "READY", "T", "DEAD", "VBNP", "DS", "IBIAS", "VBP",
+          "VSS", "VBNN", "VBND", "VBN", "VDD", "Y",
+          "NS1", "NS2", "KS1", "KS2", "A", "G", "", "B", "", "OUT"]
 BAND = ["FB", "VSS", "FAST", "KICK", "T", "NS1", "NS2", "DS", "KS1", "KS2", "A", "IBIAS", "VBP", "VBND",
         "VBN", "VDD", "C", "B", "OUT"]
 
@@ -129,6 +134,10 @@ BAND = ["FB", "VSS", "FAST", "KICK", "T", "NS1", "NS2", "DS", "KS1", "KS2", "A",
 NEAR = ["B"]
 
 PORTS = ["VDD", "VSS", "IN", "FB", "OUT", "IBIAS", "READY"]
+
+# Inner nets labelled as well. The two sink units are alike, so without a
+# label the extraction cannot tell their sources apart and leaves them unnamed.
+NAMED = ["KS1", "KS2"]
 
 # ---- Layers -------------------------------------------------------------------
 
@@ -445,9 +454,9 @@ def mos_row(name, kind, body, islands, x0, y_base):
 def resistor_bank(x0, y_body):
     """Draws every resistor as a group of segments with a dummy at each end.
 
-    Returns the terminals as (net, x, y of the bottom contact top) and the
-    bank's right edge and top."""
-    terminals = []
+    Returns the terminals as (net, x, y of the bottom contact top), the left
+    and right edge of each resistor, and the bank's right edge and top."""
+    terminals, spans = [], {}
     x = x0
     top = y_body
     poly_lo, poly_hi = y_body - HEAD, y_body
@@ -482,21 +491,25 @@ def resistor_bank(x0, y_body):
             for y in column(y_top + 0.1, y_top + SLOT - 0.1, 0.36):
                 square(MCON, xc, y, CONTACT)
             box(MET1, xc - 0.15, y_body - SLOT + 0.1, xc + 0.15, y_top + SLOT - 0.1)
+        spans[name] = (centres[0] - width / 2, centres[-1] + width / 2)
         x = centres[-1] + width / 2 + 1.0
     x_end = x - 1.0
     for layer, margin in ((RPM, 0.3), (PSDM, 0.3), (NPC, 0.3)):
         box(layer, x0 - margin, poly_lo - margin, x_end + margin, poly_hi + margin)
-    return terminals, x_end, top
+    return terminals, spans, x_end, top
 
 
 # ---- MIM capacitors -----------------------------------------------------------
 
-def capacitors(x0, y0, y_band_top):
+def capacitors(x0, y0, y_band_top, spans):
     """Draws the MIMs in one row from (x0, y0) and their straps down to the
-    band of tracks. Returns (net, x, layer) for each strap."""
+    band of tracks. A MIM that names a resistor starts over that resistor's
+    first segment. Returns (net, x, layer) for each strap."""
     straps = []
     x = x0
-    for name, (width, length, top_net, bottom_net) in CAP.items():
+    for name, (width, length, top_net, bottom_net, over) in CAP.items():
+        if over:
+            x = max(x, spans[over][0] + PLATE)
         box(CAPM, x, y0, x + width, y0 + length)
         box(MET4, x, y0, x + width, y0 + length)
         box(MET3, x - PLATE, y0 - PLATE, x + width + PLATE, y0 + length + PLATE)
@@ -516,67 +529,104 @@ def capacitors(x0, y0, y_band_top):
 
 
 # ---- Floor plan ---------------------------------------------------------------
+# The rows above the passives and the top of the column share the channel, and
+# their tracks run towards their spines from opposite sides. The rows above
+# are raised in small steps until no two met2 tracks there come too close.
 
-ends = [net for entry in list(RES.values()) + list(CAP.values()) for net in entry[2:]]
-band_nets = list(dict.fromkeys(BAND + ends))
-band_y0 = 1.5
-band = {net: band_y0 + i * PITCH for i, net in enumerate(band_nets)}
-band_top = band_y0 + (len(band_nets) - 1) * PITCH + 1.0
+def floor_plan(lift):
+    """Draws the band, bank, MIMs and rows into a new cell, the rows above the
+    passives raised by lift, and returns what the spines and ring need."""
+    global cell
+    cell = gdstk.Cell("sustz_core")
+    tracks.clear()
 
-y_body = band_top + HEAD + 0.5
-terminals, bank_right, bank_top = resistor_bank(1.5, y_body)
-reach_left = {"VSS": 0.4}
-for net, xc, y_contact in terminals:
-    stub(xc, y_contact + SLOT - 0.02, band[net])
-    reach_left[net] = min(reach_left.get(net, xc), xc)
+    ends = [net for entry in list(RES.values()) + list(CAP.values()) for net in entry[2:4]]
+    band_nets = list(dict.fromkeys(BAND + ends))
+    band_y0 = 1.5
+    band = {net: band_y0 + i * PITCH for i, net in enumerate(band_nets)}
+    band_top = band_y0 + (len(band_nets) - 1) * PITCH + 1.0
 
-straps, caps_right = capacitors(1.5 + PLATE, y_body + 1.0, band[band_nets[-1]] + 0.6)
-for net, xc, kind in straps:
-    y = band[net]
-    if kind == "met4":
-        box(MET4, xc - 0.3, y + 0.4, xc + 0.3, band_top + 0.4)
-        box(MET3, xc - 0.3, y - 0.3, xc + 0.3, y + 1.0)
-        via3(xc, y + 0.7)
-    else:
-        box(MET3, xc - 0.3, y - 0.3, xc + 0.3, band_top + 0.4)
-    via2(xc, y)
-    reach_left[net] = min(reach_left.get(net, xc), xc)
+    y_body = band_top + HEAD + 0.5
+    terminals, spans, bank_right, bank_top = resistor_bank(1.5, y_body)
+    reach_left = {"VSS": 0.4}
+    for net, xc, y_contact in terminals:
+        stub(xc, y_contact + SLOT - 0.02, band[net])
+        reach_left[net] = min(reach_left.get(net, xc), xc)
 
-above = [row for row in ROWS if row[1] == "above"]
-left_right = max([bank_right, caps_right] + [1.5 + row_width(row[4]) for row in above])
-for net, y in band.items():
-    add_track(net, y, reach_left[net] - 0.3, left_right)
+    straps, caps_right = capacitors(1.5 + PLATE, y_body + 1.0, band[band_nets[-1]] + 0.6, spans)
+    for net, xc, kind in straps:
+        y = band[net]
+        if kind == "met4":
+            box(MET4, xc - 0.3, y + 0.4, xc + 0.3, band_top + 0.4)
+            box(MET3, xc - 0.3, y - 0.3, xc + 0.3, y + 1.0)
+            via3(xc, y + 0.7)
+        else:
+            box(MET3, xc - 0.3, y - 0.3, xc + 0.3, band_top + 0.4)
+        via2(xc, y)
+        reach_left[net] = min(reach_left.get(net, xc), xc)
 
-channel = left_right + 1.5
-spine_x = {net: channel + i * PITCH for i, net in enumerate(SPINES) if net}
-rows_x = channel + len(SPINES) * PITCH + 2.0
+    above = [row for row in ROWS if row[1] == "above"]
+    left_right = max([bank_right, caps_right] + [1.5 + row_width(row[4]) for row in above])
+    for net, y in band.items():
+        add_track(net, y, reach_left[net] - 0.3, left_right)
 
-y = band_top + 1.0
-right = rows_x
-for name, place, kind, body, islands in ROWS:
-    if place == "column":
-        y, x_hi = mos_row(name, kind, body, islands, rows_x, y)
-        right = max(right, x_hi)
+    channel = left_right + 1.5
+    spine_x = {net: channel + i * PITCH for i, net in enumerate(SPINES) if net}
+    rows_x = channel + len(SPINES) * PITCH + 2.0
+
+    y = band_top + 1.0
+    right = rows_x
+    for name, place, kind, body, islands in ROWS:
+        if place == "column":
+            y, x_hi = mos_row(name, kind, body, islands, rows_x, y)
+            right = max(right, x_hi)
+            y += ROW_GAP
+    caps_top = y_body + 1.0 + max(entry[1] for entry in CAP.values()) + PLATE
+    column_top = y
+    y = max(bank_top, caps_top) + ROW_GAP + lift
+    for name, place, kind, body, islands in above:
+        x0 = left_right - row_width(islands) + TAP_GAP + STRIP
+        y, _ = mos_row(name, kind, body, islands, x0, y)
         y += ROW_GAP
-caps_top = y_body + 1.0 + max(entry[1] for entry in CAP.values()) + PLATE
-column_top = y
-y = max(bank_top, caps_top) + ROW_GAP
-for name, place, kind, body, islands in above:
-    x0 = left_right - row_width(islands) + TAP_GAP + STRIP
-    y, _ = mos_row(name, kind, body, islands, x0, y)
-    y += ROW_GAP
-top = max(y, column_top) - ROW_GAP
+    top = max(y, column_top) - ROW_GAP
+
+
+    counts = {}
+    for net, *_ in tracks:
+        counts[net] = counts.get(net, 0) + 1
+    for net, count in counts.items():
+        if count > 1 and net not in spine_x:
+            sys.exit(f"net {net} has {count} tracks and no spine")
+        if count == 1 and net in spine_x:
+            del spine_x[net]
+
+    return band, band_nets, spine_x, channel, right, top
+
+
+def crowded(spine_x):
+    """Pairs of met2 tracks of two nets closer than the met2 spacing, with
+    each track stretched to its spine."""
+    spans = []
+    for net, y, x0, x1 in tracks:
+        if net in spine_x:
+            x0, x1 = min(x0, spine_x[net] - 0.3), max(x1, spine_x[net] + 0.3)
+        spans.append((net, y, x0, x1))
+    count = 0
+    for i, (net, y, x0, x1) in enumerate(spans):
+        for other, y2, u0, u1 in spans[i + 1:]:
+            if other != net and abs(y - y2) < TRACK + 0.14 and x0 < u1 + 0.14 and u0 < x1 + 0.14:
+                count += 1
+    return count
+
+
+for step in range(20):
+    band, band_nets, spine_x, channel, right, top = floor_plan(0.2 * step)
+    if not crowded(spine_x):
+        break
+else:
+    sys.exit("met2 tracks in the channel stay crowded")
 
 # ---- Spines -------------------------------------------------------------------
-
-counts = {}
-for net, *_ in tracks:
-    counts[net] = counts.get(net, 0) + 1
-for net, count in counts.items():
-    if count > 1 and net not in spine_x:
-        sys.exit(f"net {net} has {count} tracks and no spine")
-    if count == 1 and net in spine_x:
-        del spine_x[net]
 
 reach = {}
 for net, y, x0, x1 in tracks:
@@ -631,7 +681,7 @@ via1(0.65, band["VSS"])
 
 # ---- Ports --------------------------------------------------------------------
 
-for net in PORTS:
+for net in PORTS + NAMED:
     if net in reach:
         label(MET3, net, spine_x[net], (min(reach[net]) + max(reach[net])) / 2)
     else:
@@ -649,4 +699,5 @@ out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/sustz_core.gds"
 library.write_gds(out)
 x_min, y_min = cell.bounding_box()[0]
 x_max, y_max = cell.bounding_box()[1]
-print(f"{out}: {x_max - x_min:.1f} x {y_max - y_min:.1f} um")
+width, height = x_max - x_min, y_max - y_min
+print(f"{out}: {width:.1f} x {height:.1f} um, {width * height:,.0f} um2")
