@@ -122,12 +122,12 @@ MOS_GROUPS = {
 
 # Degenerated units have a source net of their own, so they are found by the
 # gate and one other net. A resistor from such a source to VSS joins the
-# group of its device.
+# group of its device. The VBN diode is two units in series joined at VBNM.
 MOS_TOUCH_GROUPS = {
     # (gate, drain or source): group
     ("vbn",  "g"):    "load",
     ("vbnd", "vbnd"): "vbn",
-    ("vbnd", "vbnn"): "vbn",
+    ("vbnd", "vbnm"): "vbn",
 }
 
 RESISTOR_GROUPS = {

@@ -201,3 +201,37 @@ def test_source_resistor_of_an_ungrouped_device_stays_apart():
     shares = grouped(log_text, netlist_text)
     assert shares["load"] == pytest.approx(GROUP_ANSWER["load"] - 1.5, abs=1e-6)
     assert shares["rest"] == pytest.approx(GROUP_ANSWER["rest"] + 1.5, abs=1e-6)
+
+
+def stacked(netlist_text, log_text, middle="vbnm"):
+    """The VBN diode X22 as two units in series with a source resistor, the
+    noise of X22 spread evenly over the three devices."""
+    netlist_text = netlist_text.replace("X22 vbnd vbnd VSS VSS", f"X22 vbnd vbnd {middle} VSS")
+    netlist_text = netlist_text.replace(".ends", f"X43 {middle} vbnd ns1 VSS sky130_fd_pr__nfet_01v8 "
+                                                  "ad=1 pd=5 as=1 ps=5 w=4 l=8\n"
+                                                  "X42 ns1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=80\n.ends")
+    share = 1e-8 / 3 ** 0.5
+    lines = []
+    for line in log_text.splitlines():
+        if line.startswith("onoise.m.xdut.xcore.x22.") and ".id" not in line:
+            lines.append(f"{line.split(' = ')[0]} = {share:.9e}")
+            lines.append(f"onoise.m.xdut.xcore.x43.msky130_fd_pr__nfet_01v8 = {share:.9e}")
+            lines.append(f"onoise_r.xdut.xcore.x42.x0.rbody = {share:.9e}")
+        else:
+            lines.append(line)
+    return netlist_text, "\n".join(lines) + "\n"
+
+
+def test_stacked_vbn_diode_joins_its_group():
+    netlist_text, log_text = stacked(GROUPS.read_text(), GROUP_LOG.read_text())
+    shares = grouped(log_text, netlist_text)
+    for group, share in GROUP_ANSWER.items():
+        assert shares[group] == pytest.approx(share, abs=1e-6), group
+
+
+def test_stacked_vbn_diode_with_an_unnamed_middle_loses_two_thirds():
+    netlist_text, log_text = stacked(GROUPS.read_text(), GROUP_LOG.read_text(), middle="net_7")
+    shares = grouped(log_text, netlist_text)
+    vbn_diode = 100 * (1e-8 / 1e-7) ** 2
+    assert shares["vbn"] == pytest.approx(GROUP_ANSWER["vbn"] - 2 * vbn_diode / 3, abs=1e-6)
+    assert shares["rest"] == pytest.approx(GROUP_ANSWER["rest"] + 2 * vbn_diode / 3, abs=1e-6)
