@@ -9,6 +9,7 @@ REVIEW_BENCHES  := levels ac loop noise teststep overload
 CROSSINGS       := sf_nom_0_1.62 sf_nom_70_1.62 fs_nom_0_1.62 fs_nom_70_1.62 \
                    ff_nom_70_1.62 ss_low_0_1.62 ss_low_70_1.62 \
                    ff_high_0_1.98 ff_high_70_1.98
+VIEW            ?=
 
 .PHONY: review crossings
 
@@ -29,12 +30,13 @@ review: rtl
 
 # ---- Crossings -------------------------------------------------------------------
 # Each bench first runs at tt through signoff, and its deck is then rerun with
-# the crossing's models, temperature and supply.
+# the crossing's models, temperature and supply. VIEW=--schematic runs every
+# bench on the schematic, which a netlist changed since the last drawing needs.
 
 crossings: rtl
 	@mkdir -p $(REVIEW_DIR)/crossings
 	@set -e; for bench in $(REVIEW_BENCHES); do \
-	  view=; [ $$bench = levels ] && view=--schematic; \
+	  view=$(VIEW); [ $$bench = levels ] && view=--schematic; \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 $$view > /dev/null; \
 	  run=$$(ls -d build/signoff/sustz.sim.$$bench/spec/$$bench/tt*/ | head -1); \
 	  for case in $(CROSSINGS); do \
