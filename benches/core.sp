@@ -1,14 +1,14 @@
 * ------------------------------------------------------------------------------
 * core.sp    transimpedance of the core alone
 * ------------------------------------------------------------------------------
-* IBIAS draws the 0.5 uA that sustz_bias sinks from the VBP diode.
+* IBIAS draws the 0.25 uA that sustz_bias sinks from the VBP diode.
 
 .include ../circuits/sustz_core.sp
 
 * ---- Supply, bias and loads ----------------------------------------------------
 
 vdd    vdd    0      {vdd}
-ibias  ibias  0      0.5u
+ibias  ibias  0      0.25u
 cpd    in     0      1p
 cload  out    0      200f
 iph    in     0      dc 0 ac 1

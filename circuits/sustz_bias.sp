@@ -20,14 +20,18 @@ XMN2G VP VN VR  VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58
 XMN2H VP VN VR  VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ unit
 
 * ---- RB -------------------------------------------------------------------------
-XRB1 VR  RB1 VSS sky130_fd_pr__res_high_po w=0.69 l=73  $ 140 kOhm in all, sets I = n UT ln(8) / RB
-XRB2 RB1 RB2 VSS sky130_fd_pr__res_high_po w=0.69 l=73  $ four equal segments
+XRB1 VR  RB1 VSS sky130_fd_pr__res_high_po w=0.69 l=73  $ 280 kOhm in all, sets I = n UT ln(8) / RB
+XRB2 RB1 RB2 VSS sky130_fd_pr__res_high_po w=0.69 l=73  $ eight equal segments
 XRB3 RB2 RB3 VSS sky130_fd_pr__res_high_po w=0.69 l=73
-XRB4 RB3 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=73
+XRB4 RB3 RB4 VSS sky130_fd_pr__res_high_po w=0.69 l=73
+XRB5 RB4 RB5 VSS sky130_fd_pr__res_high_po w=0.69 l=73
+XRB6 RB5 RB6 VSS sky130_fd_pr__res_high_po w=0.69 l=73
+XRB7 RB6 RB7 VSS sky130_fd_pr__res_high_po w=0.69 l=73
+XRB8 RB7 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=73
 
 * ---- Output ---------------------------------------------------------------------
-XMNO IBIAS VN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ copy of XMN1, 0.5 uA into the core VBP diode
-XMNC ICLAMP VN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ XMN1 at W/5, 0.1 uA into the clamp replica
+XMNO IBIAS VN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ copy of XMN1, 0.25 uA into the core VBP diode
+XMNC ICLAMP VN VSS VSS sky130_fd_pr__nfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18  $ 0.086 uA into the clamp replica
 
 * ---- Start-up -------------------------------------------------------------------
 * SU sits at VDD while VN is dead and XMSU draws VP into VN. The pull-up gates

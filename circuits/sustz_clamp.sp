@@ -66,7 +66,7 @@ xmgq    AREF   AREF   VSS  VSS sky130_fd_pr__nfet_01v8 w=4.8 l=2    ad=1.392 as=
 * pair senses IN at a gate, so it adds no current at IN, and steers its tail
 * into HOLD as IN falls. The resistor spreads the steering over about 200 mV,
 * down to where the clamp takes over, so OUT keeps rising. In the dark the hold
-* puts 0.1 to 0.8 uA into OUT, which S sinks.
+* puts 0.1 to 0.7 uA into OUT, which S sinks.
 * The hold must already carry about nUT/Rf in the dark, because S cuts off
 * about 25 mV below the dark level of IN and a pair in weak inversion has a
 * slope of at most I/(n UT). The mirror units are small so that HOLD keeps up
@@ -80,7 +80,7 @@ xmhb    HOLD   REF    SREF VSS sky130_fd_pr__nfet_01v8 w=2   l=1    ad=0.58  as=
 xrh     SIN    SREF   VSS      sky130_fd_pr__res_high_po w=0.35 l=480                                   $ 0.48 MOhm, high_po as Rf, so the slope tracks 1/Rf
 
 xmqd    HOLD   HOLD   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5  ad=0.145 as=0.145 pd=1.58  ps=1.58   $ hold diode, gm/ID 17, one unit
-xmqo_1  OUT    HOLD   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5  ad=0.145 as=0.145 pd=1.58  ps=1.58   $ hold, 28 units, 7 uA at full steering
+xmqo_1  OUT    HOLD   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5  ad=0.145 as=0.145 pd=1.58  ps=1.58   $ hold, 24 units, 6 uA at full steering
 xmqo_2  OUT    HOLD   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5  ad=0.145 as=0.145 pd=1.58  ps=1.58
 xmqo_3  OUT    HOLD   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5  ad=0.145 as=0.145 pd=1.58  ps=1.58
 xmqo_4  OUT    HOLD   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5  ad=0.145 as=0.145 pd=1.58  ps=1.58
@@ -104,9 +104,5 @@ xmqo_21 OUT    HOLD   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5  ad=0.145 as=
 xmqo_22 OUT    HOLD   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5  ad=0.145 as=0.145 pd=1.58  ps=1.58
 xmqo_23 OUT    HOLD   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5  ad=0.145 as=0.145 pd=1.58  ps=1.58
 xmqo_24 OUT    HOLD   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5  ad=0.145 as=0.145 pd=1.58  ps=1.58
-xmqo_25 OUT    HOLD   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5  ad=0.145 as=0.145 pd=1.58  ps=1.58
-xmqo_26 OUT    HOLD   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5  ad=0.145 as=0.145 pd=1.58  ps=1.58
-xmqo_27 OUT    HOLD   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5  ad=0.145 as=0.145 pd=1.58  ps=1.58
-xmqo_28 OUT    HOLD   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5  ad=0.145 as=0.145 pd=1.58  ps=1.58
 
 .ends sustz_clamp

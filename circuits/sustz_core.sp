@@ -16,37 +16,63 @@
 * ---- Bias branches -------------------------------------------------------------
 * One pfet unit (w=4 l=2, two 2 um fingers) is the mirror cell for every PMOS
 * source, at 0.5 uA and gm/ID 15, so that M4 and MSS keep 0.1 V of Vsd,sat at
-* 1.62 V.
+* 1.62 V. The VBP diode and the VBN leg are one finger of that unit at 0.25 uA,
+* and the VBN diode is two sink units in series with twice their resistor, so
+* every bias node keeps the voltage that it had with whole units. A single
+* sink unit of half the width is avoided, because it ran 3 to 7 % below the
+* density of the sink over the corners.
+* Each filter is 2.14 MOhm and 3.72 pF, with its resistor drawn as 50 straight
+* segments of 43 um under its own MIM, so the two take about equal areas.
 
-xmpb   IBIAS IBIAS VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2  nf=2 ad=0.58  as=1.16  pd=4.58  ps=9.16   $ VBP diode, 0.5 uA from IBIAS
-xrbp   IBIAS VBP   VSS       sky130_fd_pr__res_high_po w=0.35 l=6000                                       $ VBP filter, 5.6 MOhm
-xcbp   VBP   VDD             sky130_fd_pr__cap_mim_m3_1 w=27 l=27                                           $ VBP filter, 1.46 pF, corner 19.5 kHz
+xmpb   IBIAS IBIAS VDD  VDD  sky130_fd_pr__pfet_01v8 w=2  l=2  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ VBP diode, one finger, 0.25 uA from IBIAS
+xrbp   IBIAS VBP   VSS       sky130_fd_pr__res_high_po w=0.35 l=2150                                       $ VBP filter, 2.14 MOhm
+xcbp   VBP   VDD             sky130_fd_pr__cap_mim_m3_1 w=43 l=43                                           $ VBP filter, 3.72 pF, corner 20 kHz
 
-xmpn_1 VBND  VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2  nf=2 ad=0.58  as=1.16  pd=4.58  ps=9.16   $ VBN leg, 1 unit in operation
-xmpn_2 VBNP  VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2  nf=2 ad=0.58  as=1.16  pd=4.58  ps=9.16   $ second unit, charges CBN at power-up only
-xmnb_1 VBND  VBND  NS1  VSS  sky130_fd_pr__nfet_01v8 w=4  l=20 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ VBN diode, sink unit, gm/ID 13, longest bin for its noise
-xrn_1  NS1   VSS   VSS       sky130_fd_pr__res_high_po w=0.35 l=80                                         $ 75 kOhm, as each sink unit
-xmnb_2 VBNN  VBND  NS2  VSS  sky130_fd_pr__nfet_01v8 w=4  l=20 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ second diode unit, keeps the density while both legs run
-xrn_2  NS2   VSS   VSS       sky130_fd_pr__res_high_po w=0.35 l=80 
-xrbn   VBND  VBN   VSS       sky130_fd_pr__res_high_po w=0.35 l=4000                                       $ VBN filter, 3.7 MOhm
-xcbn   VBN   VSS             sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                           $ VBN filter, 2.05 pF, corner 21 kHz
+xmpn   VBND  VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=2  l=2  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ VBN leg, one finger, 0.25 uA
+xmnb_1 VBND  VBND  VBNM VSS  sky130_fd_pr__nfet_01v8 w=4  l=20 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ VBN diode, longest bin for its noise
+xmnb_2 VBNM  VBND  NS1  VSS  sky130_fd_pr__nfet_01v8 w=4  l=20 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xrn    NS1   VSS   VSS       sky130_fd_pr__res_high_po w=0.35 l=148                                        $ 139 kOhm, 7 % under twice that of a sink unit
+xrbn   VBND  VBN   VSS       sky130_fd_pr__res_high_po w=0.35 l=2150                                       $ VBN filter, 2.14 MOhm
+xcbn   VBN   VSS             sky130_fd_pr__cap_mim_m3_1 w=43 l=43                                           $ VBN filter, 3.72 pF, corner 20 kHz
+
+* ---- Power-up legs -------------------------------------------------------------
+* CBP and CBN would take over 10 us to charge from 0.25 uA. While DEAD is high,
+* XMKP pulls VBP down. While FAST is high, a replica leg of two whole units
+* with its own diode at VBNN is joined to VBND, where it charges CBN and
+* absorbs an overshoot at several times the conductance of the VBN diode. Both
+* ends sit at the same density, so the join carries almost no current when
+* FAST falls and VBND does not move.
+* A supply dip leaves DEAD low, and VBP returns with VDD about 0.25 V above its
+* level, because its junctions clamp it below VSS during the dip. The rising
+* edge of FAST therefore also pulls VBP down for about 1 us. An undershoot is
+* harmless, because the VBP diode then recovers at many times its current.
+
+xmkp   VBP   DEAD  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ VBP kick while DEAD is high
+xckp   FAST  KP              sky130_fd_pr__cap_mim_m3_1 w=7  l=7                                            $ 98 fF, edge of FAST
+xmkk   KP    KP    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ diode, KP near 0.7 V on the edge, 0 at rest
+xmke   VBP   KP    VSS  VSS  sky130_fd_pr__nfet_01v8 w=1  l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ VBP kick on the edge of FAST
+
+xmpr_1 VBNP  VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2  nf=2 ad=0.58  as=1.16  pd=4.58  ps=9.16   $ replica leg, 2 units, 1 uA
+xmpr_2 VBNP  VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2  nf=2 ad=0.58  as=1.16  pd=4.58  ps=9.16
+xmnr_1 VBNN  VBNN  NR1  VSS  sky130_fd_pr__nfet_01v8 w=4  l=20 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ replica diode, 2 sink units
+xrr_1  NR1   VSS   VSS       sky130_fd_pr__res_high_po w=0.35 l=80                                         $ 75 kOhm, as each sink unit
+xmnr_2 VBNN  VBNN  NR2  VSS  sky130_fd_pr__nfet_01v8 w=4  l=20 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xrr_2  NR2   VSS   VSS       sky130_fd_pr__res_high_po w=0.35 l=80
 
 * ---- Filter bypass at power-up -------------------------------------------------
 * The dark level follows VBN, and the filter time constants would hold OUT off
 * its level for over 100 us. FAST shorts RBN and RBP until the timer node T,
 * charged from VBP once the bias runs, crosses the inverter threshold. T then
-* sits at VDD and the timer draws no current. The second VBN leg runs only
-* while DEAD is high, so its switches kick VBND while RBN is still shorted
-* and not at the end of the bypass.
+* sits at VDD and the timer draws no current.
 
 xmtc   T     VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.5  l=8 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  $ timer charge, about 50 nA at tt
 xct    T     VSS             sky130_fd_pr__cap_mim_m3_1 w=20 l=13                                           $ timer, 0.52 pF, about 9 us at tt
 xmtip  FAST  T     VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ inverter, skewed high, reads T left at the dip level as low at ss_cold
 xmtin  FAST  T     VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter
 xmby   VBND  FAST  VBN  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ RBN bypass, 1 fF of gate
-xmbp   IBIAS FAST  VBP  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ RBP bypass, 1 fF of gate on 1.46 pF
-xmjp   VBNP  DEAD  VBND VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ joins the second PMOS unit
-xmjn   VBNN  DEAD  VBND VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ joins the second diode unit
+xmbp   IBIAS FAST  VBP  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ RBP bypass, 1 fF of gate on 3.72 pF
+xmjp   VBNP  FAST  VBNN VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feeds the replica leg
+xmjn   VBNN  FAST  VBND VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ joins the replica to VBND
 
 * ---- Bias detector -------------------------------------------------------------
 * DEAD stays high until the VBN diode carries a good part of its current, so T
@@ -58,7 +84,7 @@ xmdp_2 DP1   VBND  DP2  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 
 xmdp_3 DP2   VBND  DP3  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdp_4 DP3   VBND  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdn   DEAD  VBND  DS   VSS  sky130_fd_pr__nfet_01v8 w=4  l=20 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ sink unit with its resistor, outruns the chain once VBND is up
-xrd    DS    VSS   VSS       sky130_fd_pr__res_high_po w=0.35 l=80 
+xrd    DS    VSS   VSS       sky130_fd_pr__res_high_po w=0.35 l=80
 xmtd   T     DEAD  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds T while DEAD is high
 
 * ---- Re-arm after a supply dip -------------------------------------------------
@@ -114,7 +140,7 @@ xm4_8  Y     VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2  nf=2 ad=0.58  as=
 xmk_1  G     VBN   KS1  VSS  sky130_fd_pr__nfet_01v8 w=4  l=20 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ sink, 2 units, 1 uA, gm/ID 13 before degeneration
 xmk_2  G     VBN   KS2  VSS  sky130_fd_pr__nfet_01v8 w=4  l=20 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
 xrk_1  KS1   VSS   VSS       sky130_fd_pr__res_high_po w=0.35 l=80                                         $ 75 kOhm each, gm Rs of 0.5
-xrk_2  KS2   VSS   VSS       sky130_fd_pr__res_high_po w=0.35 l=80 
+xrk_2  KS2   VSS   VSS       sky130_fd_pr__res_high_po w=0.35 l=80
 
 * ---- Compensation --------------------------------------------------------------
 
