@@ -31,7 +31,8 @@ cp "$run"/cells.spice "$out"/
 
 cd "$out"
 ngspice -b run.sp > run.log 2>&1 || { tail -5 run.log; echo "crossings.sh: ngspice failed in $out" >&2; exit 1; }
-if grep -E '^Error|failed' run.log; then
+# A gmin stepping that fails before another method converges is only a note.
+if grep -E '^Error|failed' run.log | grep -v 'gmin stepping failed$'; then
   echo "crossings.sh: a measure failed in $out" >&2
   exit 1
 fi
