@@ -5,12 +5,12 @@
 .subckt sustz_bias VDD VSS IBIAS ICLAMP
 
 * ---- PMOS mirror ----------------------------------------------------------------
-XMP1 VP  VP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 8.5, strong inversion, L 8 for low CLM
+XMP1 VP  VP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 8.5 to 12, L 8 for low CLM
 XMP2 VN  VP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to XMP1
 
 * ---- NMOS pair, K = 8 -----------------------------------------------------------
-XMN1  VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ unit, gm/ID 23 to 25, weak inversion, 20 um2
-XMN2A VP VN VR  VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ unit, gm/ID 25 to 27 at I/8
+XMN1  VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ unit, gm/ID 21 to 26, weak inversion, 20 um2
+XMN2A VP VN VR  VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ unit, gm/ID 22 to 28 at I/8
 XMN2B VP VN VR  VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ unit
 XMN2C VP VN VR  VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ unit
 XMN2D VP VN VR  VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ unit
