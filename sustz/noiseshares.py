@@ -108,35 +108,34 @@ MOS_GROUPS = {
     ("a",     frozenset({"b", "vss"})):    "mg",
     ("g",     frozenset({"b", "y"})):      "load",
     ("g",     frozenset({"g", "y"})):      "load",
-    ("vbn",   frozenset({"g", "vss"})):    "load",
+    ("vbn",   frozenset({"g", "ks1"})):    "load",
+    ("vbn",   frozenset({"g", "ks2"})):    "load",
     ("b",     frozenset({"y", "vss"})):    "m3",
     ("b",     frozenset({"out", "vss"})):  "shift",
     ("vbp",   frozenset({"out", "vdd"})):  "shift",
     ("vbp",   frozenset({"y", "vdd"})):    "m4",
     ("ibias", frozenset({"ibias", "vdd"})): "vbp",
     ("vbp",   frozenset({"vbnd", "vdd"})): "vbn",
-    ("vbnd",  frozenset({"vbnd", "vss"})): "vbn",
+    ("vbnd",  frozenset({"vbnd", "vbnm"})): "vbn",
+    ("vbnd",  frozenset({"vbnm", "ns1"})): "vbn",
     ("fast",  frozenset({"vbnd", "vbn"})): "vbn",
     ("fast",  frozenset({"ibias", "vbp"})): "vbp",
-}
-
-# Degenerated units have a source net of their own, so they are found by the
-# gate and one other net. A resistor from such a source to VSS joins the
-# group of its device. The VBN diode is two units in series joined at VBNM.
-MOS_TOUCH_GROUPS = {
-    # (gate, drain or source): group
-    ("vbn",  "g"):    "load",
-    ("vbnd", "vbnd"): "vbn",
-    ("vbnd", "vbnm"): "vbn",
 }
 
 RESISTOR_GROUPS = {
     frozenset({"out", "fb"}):    "rf",
     frozenset({"a", "vss"}):     "r1",
     frozenset({"b", "c"}):       "rc",
+    frozenset({"ks1", "vss"}):   "load",
+    frozenset({"ks2", "vss"}):   "load",
     frozenset({"ibias", "vbp"}): "vbp",
     frozenset({"vbnd", "vbn"}):  "vbn",
+    frozenset({"ns1", "vss"}):   "vbn",
 }
+
+# The sources of the degenerated sink and VBN diode units are labelled in the
+# drawing. Without those names their devices would fall into the rest.
+NAMED_NETS = ("ks1", "ks2", "vbnm", "ns1")
 
 # Blocks beside the core, by instance name in the channel
 BLOCK_GROUPS = {"xbias": "vbp", "xclamp": "clamp", "xinj": "injector"}
@@ -182,30 +181,23 @@ def core_groups(devices, ports):
     for name in parent:
         ends[root(name)].update(net for net in devices[name][1][:2] if net in fixed)
 
-    groups, sources = {}, {}
+    groups = {}
     for name, (_, nets) in devices.items():
         if kinds[name] == "m" and len(nets) >= 3:
             drain, gate, source = nets[:3]
-            group = MOS_GROUPS.get((gate, frozenset((drain, source))))
-            if group is None:
-                group = MOS_TOUCH_GROUPS.get((gate, drain)) or MOS_TOUCH_GROUPS.get((gate, source), "rest")
-            groups[name] = group
-            for net in (drain, source):
-                sources.setdefault(net, set()).add(group)
+            groups[name] = MOS_GROUPS.get((gate, frozenset((drain, source))), "rest")
         elif kinds[name] != "r":
             groups[name] = "rest"
     for name, (_, nets) in devices.items():
         if kinds[name] == "r":
-            chain = frozenset(ends[root(name)])
-            group = RESISTOR_GROUPS.get(chain, "rest")
-            if group == "rest" and len(chain) == 2 and "vss" in chain:
-                other = set(sources.get(next(iter(chain - {"vss"})), ())) - {"rest"}
-                group = other.pop() if len(other) == 1 else "rest"
-            groups[name] = group
+            groups[name] = RESISTOR_GROUPS.get(frozenset(ends[root(name)]), "rest")
 
     missing = [group for group in CORE_GROUPS if group not in groups.values()]
     if missing:
         raise NoiseShareError(f"no core device found for the groups {', '.join(missing)} (nets renamed?)")
+    unnamed = [net for net in NAMED_NETS if net not in fixed]
+    if unnamed:
+        raise NoiseShareError(f"no net {', '.join(unnamed)} in the core (label lost?)")
     return groups
 
 

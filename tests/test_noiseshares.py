@@ -163,75 +163,27 @@ def test_log_of_another_netlist_fails(tmp_path, capsys):
     assert "x99" in capsys.readouterr().err
 
 
-def degenerated(netlist_text, log_text):
-    """The sink unit X10 and the VBN diode X22 with a source resistor of their
-    own, carrying the noise that the device carried before."""
-    netlist_text = netlist_text.replace("X10 g vbn VSS VSS", "X10 g vbn ks1 VSS")
-    netlist_text = netlist_text.replace("X22 vbnd vbnd VSS VSS", "X22 vbnd vbnd ns1 VSS")
-    netlist_text = netlist_text.replace(".ends", "X40 ks1 net_9 VSS sky130_fd_pr__res_high_po_0p35 l=40\n"
-                                                  "X41 net_9 VSS VSS sky130_fd_pr__res_high_po_0p35 l=40\n"
-                                                  "X42 ns1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=80\n.ends")
-    resistors = {"x10": ["x40", "x41"], "x22": ["x42"]}
-    lines = []
-    for line in log_text.splitlines():
-        device = line.split(".")[3] if line.startswith("onoise.m.xdut.xcore.") else None
-        if device in resistors and ".id" not in line:
-            name, value = line.split(" = ")
-            share = float(value) / len(resistors[device]) ** 0.5
-            lines.append(f"{name} = 0.000000000e+00")
-            lines += [f"onoise_r.xdut.xcore.{r}.x0.rbody = {share:.9e}" for r in resistors[device]]
-        elif device in resistors:
-            lines.append(line.split(" = ")[0] + " = 0.000000000e+00")
-        else:
-            lines.append(line)
-    log_text = "\n".join(lines) + "\n"
-    return netlist_text, log_text
+def test_degenerated_units_join_their_groups():
+    devices, _ = noiseshares.cell_devices(GROUPS.read_text(), "sustz_core")
+    core = noiseshares.core_groups(devices, set())
+    assert core["x10"] == core["x11"] == core["x31"] == core["x32"] == "load"
+    assert core["x22"] == core["x33"] == core["x34"] == "vbn"
 
 
-def test_source_resistors_join_their_device_group():
-    netlist_text, log_text = degenerated(GROUPS.read_text(), GROUP_LOG.read_text())
-    shares = grouped(log_text, netlist_text)
-    for group, share in GROUP_ANSWER.items():
-        assert shares[group] == pytest.approx(share, abs=1e-6), group
+def test_unnamed_sink_source_fails():
+    netlist = GROUPS.read_text().replace("ks1", "net_9")
+    with pytest.raises(noiseshares.NoiseShareError, match="ks1"):
+        grouped(GROUP_LOG.read_text(), netlist)
 
 
-def test_source_resistor_of_an_ungrouped_device_stays_apart():
-    netlist_text, log_text = degenerated(GROUPS.read_text(), GROUP_LOG.read_text())
-    netlist_text = netlist_text.replace("X10 g vbn ks1 VSS", "X10 dead vbn ks1 VSS")
-    shares = grouped(log_text, netlist_text)
-    assert shares["load"] == pytest.approx(GROUP_ANSWER["load"] - 1.5, abs=1e-6)
-    assert shares["rest"] == pytest.approx(GROUP_ANSWER["rest"] + 1.5, abs=1e-6)
+def test_unnamed_middle_of_the_vbn_diode_fails():
+    netlist = GROUPS.read_text().replace("vbnm", "net_7")
+    with pytest.raises(noiseshares.NoiseShareError, match="vbnm"):
+        grouped(GROUP_LOG.read_text(), netlist)
 
 
-def stacked(netlist_text, log_text, middle="vbnm"):
-    """The VBN diode X22 as two units in series with a source resistor, the
-    noise of X22 spread evenly over the three devices."""
-    netlist_text = netlist_text.replace("X22 vbnd vbnd VSS VSS", f"X22 vbnd vbnd {middle} VSS")
-    netlist_text = netlist_text.replace(".ends", f"X43 {middle} vbnd ns1 VSS sky130_fd_pr__nfet_01v8 "
-                                                  "ad=1 pd=5 as=1 ps=5 w=4 l=8\n"
-                                                  "X42 ns1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=80\n.ends")
-    share = 1e-8 / 3 ** 0.5
-    lines = []
-    for line in log_text.splitlines():
-        if line.startswith("onoise.m.xdut.xcore.x22.") and ".id" not in line:
-            lines.append(f"{line.split(' = ')[0]} = {share:.9e}")
-            lines.append(f"onoise.m.xdut.xcore.x43.msky130_fd_pr__nfet_01v8 = {share:.9e}")
-            lines.append(f"onoise_r.xdut.xcore.x42.x0.rbody = {share:.9e}")
-        else:
-            lines.append(line)
-    return netlist_text, "\n".join(lines) + "\n"
-
-
-def test_stacked_vbn_diode_joins_its_group():
-    netlist_text, log_text = stacked(GROUPS.read_text(), GROUP_LOG.read_text())
-    shares = grouped(log_text, netlist_text)
-    for group, share in GROUP_ANSWER.items():
-        assert shares[group] == pytest.approx(share, abs=1e-6), group
-
-
-def test_stacked_vbn_diode_with_an_unnamed_middle_loses_two_thirds():
-    netlist_text, log_text = stacked(GROUPS.read_text(), GROUP_LOG.read_text(), middle="net_7")
-    shares = grouped(log_text, netlist_text)
-    vbn_diode = 100 * (1e-8 / 1e-7) ** 2
-    assert shares["vbn"] == pytest.approx(GROUP_ANSWER["vbn"] - 2 * vbn_diode / 3, abs=1e-6)
-    assert shares["rest"] == pytest.approx(GROUP_ANSWER["rest"] + 2 * vbn_diode / 3, abs=1e-6)
+def test_sink_unit_on_another_drain_stays_apart():
+    netlist = GROUPS.read_text().replace("X10 g vbn ks1 VSS", "X10 dead vbn ks1 VSS")
+    shares = grouped(GROUP_LOG.read_text(), netlist)
+    assert shares["load"] == pytest.approx(GROUP_ANSWER["load"] - 0.75, abs=1e-6)
+    assert shares["rest"] == pytest.approx(GROUP_ANSWER["rest"] + 0.75, abs=1e-6)
