@@ -23,6 +23,7 @@
 .param tramp = 2u
 .param powerup_en = 0
 .param t_exit_en = 56u
+.param c_iref = 30p
 .param v_start = {t_power > 0 || powerup_en > 0 ? 0 : vdd}
 .param i_start = {t_power > 0 || powerup_en > 0 ? 0 : iref_test}
 
@@ -35,6 +36,8 @@
 .param clocks = {floor((t_test_end - t_clock) / 125n + 0.5)}
 .param t_stop = {t_test_end + (powerup_en > 0 ? 8u : 2u)}
 .param t_dark = {powerup_en > 0 ? t_stop - 0.5u : t_power + 0.5u}
+* IREF_TEST rises iref_lead before TEST_EN, by default 1 us after the ramp.
+.param iref_lead = {t_enable - tramp - 1u}
 .csparam t_power = {t_power}
 .csparam t_test_end = {t_test_end}
 .csparam t_stop = {t_stop}
@@ -49,11 +52,11 @@ iph    in     0      pulse(0 {iph_step} {t_bench} 20n 20n 1.98u 100u)
 vctl   ctl    0      pulse(0 1 {t_bench} 20n 20n 1.98u 100u)
 
 * ---- Tester --------------------------------------------------------------------
-* The 500 nA reference runs into 30 pF of pad and cable. The clock stops on the
+* The 500 nA reference runs into c_iref of pad and cable. The clock stops on the
 * edge where TEST_EN falls, 200 cycles after it starts in the standard case.
 
-iref   vdd    iref   pwl(0 {i_start} {tramp + 1u} {i_start} {tramp + 1.02u} {iref_test})
-ciref  iref   0      30p
+iref   vdd    iref   pwl(0 {i_start} {t_enable - iref_lead} {i_start} {t_enable - iref_lead + 20n} {iref_test})
+ciref  iref   0      {c_iref}
 vten   ten_s  0      pwl(0 0 {t_enable} 0 {t_enable + (powerup_en > 0 ? tramp - 1n : 2n)} {vdd} {t_test_end} {vdd} {t_test_end + 2n} 0)
 rten   ten_s  ten    1k
 vclk   clk_s  0      pulse(0 {vdd} {t_clock} 2n 2n 60.5n 125n {clocks})
@@ -65,7 +68,7 @@ cvalid valid  0      50f
 xdut   vdd 0 in out iref ten clk rst_n valid sustz_channel
 
 .control
-save v(out) v(ctl) v(valid) v(xdut.inj_on) v(xdut.inj_en)
+save v(out) v(ctl) v(valid) v(xdut.inj_on) v(xdut.inj_en) v(iref)
 tran 100n $&t_stop
 
 * The dark level comes before the sequence, or at the end of the record when
@@ -76,6 +79,8 @@ let settled_to = t_test_end + 2u
 meas tran dark avg v(out) from=$&t_dark to=$&dark_to
 meas tran settled avg v(out) from=$&settled_from to=$&settled_to
 meas tran t_valid when v(valid)=0.9 rise=1
+let pin_from = t_test_end - 1u
+meas tran iref_pin_v avg v(iref) from=$&pin_from to=$&t_test_end
 let exit_residual_mv = (settled - dark) / 1m
 let valid_us = (t_valid - t_power) / 1u
 print exit_residual_mv valid_us

@@ -2,7 +2,7 @@
 * sustz_bias.sp    beta-multiplier bias with start-up
 * ------------------------------------------------------------------------------
 
-.subckt sustz_bias VDD VSS IBIAS ICLAMP
+.subckt sustz_bias VDD VSS IBIAS ICLAMP IINJ
 
 * ---- PMOS mirror ----------------------------------------------------------------
 XMP1 VP  VP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 8.5, strong inversion, L 8 for low CLM
@@ -28,6 +28,7 @@ XRB4 RB3 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=73
 * ---- Output ---------------------------------------------------------------------
 XMNO IBIAS VN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ copy of XMN1, 0.5 uA into the core VBP diode
 XMNC ICLAMP VN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ XMN1 at W/5, 0.1 uA into the clamp replica
+XMNI IINJ   VN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ XMN1 at W/2.5, 0.2 uA into the injector, test mode only
 
 * ---- Start-up -------------------------------------------------------------------
 * SU sits at VDD while VN is dead and XMSU draws VP into VN. The pull-up gates

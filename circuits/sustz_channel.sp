@@ -10,16 +10,17 @@
 
 .subckt sustz_channel VDD VSS IN OUT IREF_TEST TEST_EN CLK RST_N VALID
 
-xbias  VDD VSS IBIAS ICLAMP                              sustz_bias
+xbias  VDD VSS IBIAS ICLAMP IINJ                         sustz_bias
 xcore  VDD VSS IN IN OUT IBIAS READY                     sustz_core
 xclamp VDD VSS IN OUT ICLAMP                             sustz_clamp
-xinj   VDD VSS IN IREF_TEST TEST_EN INJ_EN INJ_ON        sustz_injector
+xinj   VDD VSS IN IREF_TEST TEST_EN INJ_EN INJ_ON IINJ   sustz_injector
 xseq   VDD VSS CLK RST_N TEST_EN READY INJ_EN INJ_ON VALID sustz_sequencer
 
 * ---- Estimated wire loads ------------------------------------------------------
 
 cw_ibias  IBIAS  VSS 10f
 cw_iclamp ICLAMP VSS 10f
+cw_iinj   IINJ   VSS 10f
 cw_ready  READY  VSS 10f
 
 .ends sustz_channel

@@ -2,7 +2,7 @@
 * sustz_injector.sp    test-current mirror and steering switch
 * ------------------------------------------------------------------------------
 
-.subckt sustz_injector VDD VSS IN IREF_TEST TEST_EN INJ_EN INJ_ON
+.subckt sustz_injector VDD VSS IN IREF_TEST TEST_EN INJ_EN INJ_ON IINJ
 
 * ---- Input buffers -------------------------------------------------------------
 XMTEP1  te_b    TEST_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ long L for leakage
@@ -34,48 +34,65 @@ XMSTP   steer_in steer_vdd VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=
 XMSTN   steer_in steer_vdd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L for leakage
 
 * ---- Mirror --------------------------------------------------------------------
-* The diode stays on the tester pin in every mode, because 500 nA needs tens of
-* microseconds to charge the pin's 30 pF from 0 V. Only gate_out is switched.
-XMDIODE IREF_TEST IREF_TEST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 6.2 at tt op, 20 um2 for 2 % at 3 sigma
-XMOUT   tail      gate_out  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as diode, 1:1
+XMDIODE IREF_TEST gate_in   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 6.2 at tt op, 20 um2 for 2 % at 3 sigma
+XMOUT   out_d     gate_out  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as diode, 1:1
 
-* ---- Gate switch ---------------------------------------------------------------
-XMGN    IREF_TEST te      gate_out VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes 0.85 V at 1.62 V supply
-XMGP    IREF_TEST te_b    gate_out VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cancels part of the NMOS charge
+* ---- Output cascode ------------------------------------------------------------
+* The pin sits at Vgs(XMAMP), near 0.55 V, while the steering pair leaves the
+* tail near IN. The cascode holds the drain of XMOUT at Vgs(XMCB), within a few
+* tens of mV of the pin, which keeps the mirror ratio within 0.4 %.
+XMCAS   tail      casc_g    out_d   VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58    $ as XMAMP, 0.5 uA
+XMCA    casc_g    casc_g    casc_m  VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58    $ same body bias as XMCAS
+XMCB    casc_m    casc_m    VSS     VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58    $ sets the drain of XMOUT
+
+* ---- Gate switches -------------------------------------------------------------
+* With test mode off the diode is closed on the tester pin, so a tester current
+* applied early always has a path and never lifts the pin towards its compliance.
+XMDSW   IREF_TEST te_b    gate_in  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, test off
+XMGN    gate_in   te      gate_out VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes 0.85 V at 1.62 V supply
+XMGP    gate_in   te_b    gate_out VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cancels part of the NMOS charge
 XMGRND  gate_out  te_b    VSS      VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ grounds gate_out, test off
 
-* ---- Reference sense -----------------------------------------------------------
-* One copy of the diode at a quarter of its length carries four times its
-* current. The short copy takes little channel charge from the pin when TEST_EN
-* rises, which would otherwise pull a settled reference down.
-XMSNS   sense_d   IREF_TEST sense_s VSS sky130_fd_pr__nfet_01v8 w=1 l=5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ gm/ID 6.4 as XMDIODE, 1.9 uA at tt
-XMSEN   sense_s   te        VSS     VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ switch, few mV at 2 uA
-XMSDP   sense_d   sense_d   VDD     VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ gm/ID 15, leaves XMSNS 0.5 V at ss_cold
-XMSOP   sense     sense_d   VDD     VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ same as XMSDP, 1:1
+* ---- Bias ----------------------------------------------------------------------
+* IINJ sinks 0.2 uA from a copy of the bias core's unit device, and only
+* while TEST_EN is high, so the supply power with test mode off is unchanged.
+XMBSW   bias_p    te      IINJ     VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ open with test off
+XMBOFF  bias_p    te      VDD      VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ test off
+XMBD    bias_p    bias_p  VDD      VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 0.2 uA
+XMBA1   sense     bias_p  VDD      VDD sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ amplifier bias, four units of 0.5 uA
+XMBA2   sense     bias_p  VDD      VDD sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMBA3   sense     bias_p  VDD      VDD sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMBA4   sense     bias_p  VDD      VDD sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMBC    casc_g    bias_p  VDD      VDD sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ cascode bias, one unit
+XMBT    flag      bias_p  VDD      VDD sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ charge threshold, one unit
 
-* ---- Threshold -----------------------------------------------------------------
-* XMTH2 sinks Vgs(XMTH1) / R from the sense node, 1.3 uA at tt. Vth and the
-* resistor both rise at ss, so the threshold moves less than a supply-referred
-* one would.
-XMTPU   th_d      te_b      VDD     VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.5 to 2 uA, XMTH1 only needs weak inversion
-XMTH1   th_d      th_a      VSS     VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ gm/ID 16, Vgs 0.645 V at tt
-XMTH2   sense     th_d      th_a    VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ gm/ID 23, headroom for th_d at 1.62 V
-XRTH1   th_a      th_r      VSS     sky130_fd_pr__res_high_po w=0.35 l=250                                 $ 0.5 MOhm in all
-XRTH2   th_r      th_sw     VSS     sky130_fd_pr__res_high_po w=0.35 l=250                                 $ two equal segments
-XMTEN   th_sw     te        VSS     VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ switch, few mV at 1.3 uA
-XMTOFF  th_d      te_b      VSS     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ test off
+* ---- Regulated input -----------------------------------------------------------
+* The pin is held at Vgs(XMAMP) whatever the tester current, so once the loop
+* holds it the cable's charge no longer sets the settling, and VALID needs no
+* second ready signal. XMAMP carries the bias and the input current of the
+* PMOS mirror, which sets the diode's gate through XMGD, so the pin sees
+* gm(XMAMP) instead of gm(XMDIODE). XMGD keeps the gate a low-impedance node,
+* because a gate pole below the loop's crossing would ring with a small pin
+* capacitance.
+XMAMP   sense     IREF_TEST amp_s   VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58    $ weak inversion, 2.5 uA
+XMASW   amp_s     te        VSS     VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ open with test off
+XMSOFF  sense     te        VDD     VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ test off
+XMLD    sense     sense     VDD     VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ mirror input
+XMLO1   gate_in   sense     VDD     VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 4:1
+XMLO2   gate_in   sense     VDD     VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLO3   gate_in   sense     VDD     VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLO4   gate_in   sense     VDD     VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGD    gate_in   gate_in   VSS     VSS sky130_fd_pr__nfet_01v8 w=1 l=5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ four times the diode, 2 uA
+XCPIN   IREF_TEST VSS             sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                     $ 2 pF, stable with no tester attached
 
-* ---- Pin boost -----------------------------------------------------------------
-* XMBDIO carries the shortfall of the sense copy against the threshold, and
-* XMBST returns it twenty times over into the tester pin. The boost fades as
-* the diode nears 275 to 410 nA (over corners) and is zero above, so it never
-* holds the pin above the level that 500 nA settles at. The sense node is held
-* high with test mode off, so a pin already at its level gets no boost pulse
-* when TEST_EN rises.
-XMSPRE  sense     te        VDD     VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ test off
-XMBDIO  sense     sense     VDD     VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ mirror input
-XMBST   boost     sense     VDD     VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 20:1, 9 to 16 uA at an empty pin
-XMBTE   IREF_TEST te_b      boost   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ off with test mode
+* ---- Pin charge ----------------------------------------------------------------
+* XMFS, a quarter of XMAMP, outruns the threshold once XMAMP carries its bias.
+* Below that the pin is short of its level, the flag rises and XMPU charges
+* the pin from VDD, so an empty pin is not left to the tester current alone.
+XMFS    flag      IREF_TEST flag_s  VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ quarter of XMAMP
+XMFSW   flag_s    te        VSS     VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ own switch, no path from sense to flag
+XMFOFF  flag      te_b      VSS     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ test off
+XMPU    VDD       flag      IREF_TEST VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower, stops below VDD - Vgs
 
 * ---- Steering pair -------------------------------------------------------------
 XMSIN   IN        steer_in  tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMSVDD, keeps tail level

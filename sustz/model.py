@@ -404,12 +404,13 @@ def first_crossing(x, y, level, start=0):
 def blocks(tag, feedback):
     """The channel's leaf blocks with FB on the node named feedback, test mode off."""
     return f"""
-xbi{tag}  vdd 0 ibias{tag} iclamp{tag}                  sustz_bias
+xbi{tag}  vdd 0 ibias{tag} iclamp{tag} iinj{tag}        sustz_bias
 xco{tag}  vdd 0 in{tag} {feedback} out{tag} ibias{tag} ready{tag}  sustz_core
 xcl{tag}  vdd 0 in{tag} out{tag} iclamp{tag}            sustz_clamp
-xin{tag}  vdd 0 in{tag} iref{tag} ten low low           sustz_injector
+xin{tag}  vdd 0 in{tag} iref{tag} ten low low iinj{tag} sustz_injector
 cwb{tag}  ibias{tag}  0 10f
 cwc{tag}  iclamp{tag} 0 10f
+cwi{tag}  iinj{tag}   0 10f
 cpd{tag}  in{tag}     0 1p
 cout{tag} out{tag}    0 200f
 iref{tag} vdd iref{tag} 0
@@ -442,11 +443,12 @@ cdrv   drv   in    1
 * ---- Input current noise ------------------------------------------------------
 * The blocks at IN other than the core, held at the dark levels through 1 GH
 * and shorted in AC through a noiseless 1 kOhm sense resistor.
-xbin   vdd 0 ibiasn iclampn                  sustz_bias
+xbin   vdd 0 ibiasn iclampn iinjn           sustz_bias
 xcln   vdd 0 inn outn iclampn                sustz_clamp
-xinn   vdd 0 inn irefn ten low low           sustz_injector
+xinn   vdd 0 inn irefn ten low low iinjn     sustz_injector
 cwbn   ibiasn  0 10f
 cwcn   iclampn 0 10f
+cwin   iinjn   0 10f
 irefn  vdd irefn 0
 crefn  irefn   0 30p
 linn   inn   in    1e9
@@ -522,10 +524,11 @@ vin    in    0     {in_level:.5f}
 vout   out   0     {out_dark:.5f}
 
 * ---- Clamp alone ----------------------------------------------------------------
-xbik   vdd 0 ibiask iclampk                  sustz_bias
+xbik   vdd 0 ibiask iclampk iinjk           sustz_bias
 xclk   vdd 0 ink outk iclampk                sustz_clamp
 cwbk   ibiask  0 10f
 cwck   iclampk 0 10f
+cwik   iinjk   0 10f
 vink   ink   0     {in_level:.5f}
 voutk  outk  0     {out_dark:.5f}
 

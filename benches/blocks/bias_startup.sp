@@ -11,7 +11,7 @@
 
 * ---- Bias with its core load ----------------------------------------------------
 .subckt bias_channel VDD VSS
-xbias VDD VSS IBIAS ICLAMP sustz_bias
+xbias VDD VSS IBIAS ICLAMP IINJ sustz_bias
 XMLOAD IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ core VBP diode
 XMLOADC ICLAMP ICLAMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ clamp mirror diode
 .ends bias_channel

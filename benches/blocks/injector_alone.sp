@@ -29,7 +29,15 @@ rte     te_src  te      1k
 ren     en_src  en      1k
 ron     on_src  on      1k
 
-xinj    vdd 0 in iref te en on sustz_injector
+* ---- Bias ----------------------------------------------------------------------
+* A copy of 0.2 uA as the bias block sinks it, from its own supply so that the
+* supply current stays the injector's.
+vbias   vbias   0       {vdd}
+ibref   vbias   ibd     200n
+xbd     ibd     ibd     0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbc     iinj    ibd     0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+xinj    vdd 0 in iref te en on iinj sustz_injector
 
 .control
 set num_threads=1

@@ -28,9 +28,17 @@ rclk    clk_src clk     1k
 rrst    rst_src rst_n   1k
 rte     te_src  test_en 1k
 
+* ---- Bias ----------------------------------------------------------------------
+* A copy of 0.2 uA as the bias block sinks it, from its own supply so that the
+* supply current stays the injector's.
+vbias   vbias   0       {vdd}
+ibref   vbias   ibd     200n
+xbd     ibd     ibd     0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbc     iinj    ibd     0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * ---- Test path -----------------------------------------------------------------
 xseq    vdd 0 clk rst_n test_en vdd inj_en inj_on valid sustz_sequencer
-xinj    vdd 0 in iref test_en inj_en inj_on sustz_injector
+xinj    vdd 0 in iref test_en inj_en inj_on iinj sustz_injector
 cvalid  valid   0       50f
 
 .control

@@ -46,3 +46,7 @@ The boost hastens the pin but does not gate VALID. A reference-present signal th
 1. A Vgs/R reference with a PMOS mirror, giving both the threshold and a mirrored boost, sat in its wrong state. pfet_01v8 needs about 1.3 V of Vsg at 1.2 uA with W of 1 and L of 4, which leaves the NMOS of the loop no headroom even at 1.8 V. The current became (VDD - Vsg) / R and the pin was released far too low (-40 % at 8 us at tt, -100 % at ss_cold, and still -21 % at 24 us at ss_cold, injector alone). The fix was to take the threshold from XMTH2 as a sink and turn the copy around with the PMOS mirror instead.
 2. A switched boost (a PMOS source gated by an inverter on the sense node) overshot. With the resistor at 0.35 MOhm the boost held the pin above its level (+26 % at tt, +47 % at ff_hot). At 0.5 MOhm the inverter's trip delay against a boost of up to 20 uA still overshot by +17 % at ff_cold and +8.5 % at ff_hot, while at 1.62 V the inverter tripped on the sense node's low level near 0.6 V and released ss_cold at -26 %. Moving the flag's NMOS source onto the resistor to avoid that latched the boost on at ss_cold, where the mirror output ended at 737 nA. The fix is the proportional boost described above.
 3. With four full-length copies of the diode as the sense, the standard test step at tt moved from +0.044 % to -0.484 %, because the copies take their channel charge from the pin when TEST_EN rises, a dip that the diode recovers with its time constant of about 10 us. One copy at a quarter of the length takes a sixteenth of that charge and gives +0.090 %.
+
+## Replacement
+
+The boost, the sense copy and the threshold are removed. With 100 pF on the pin the steps after VALID still read 9 to 15 % low, because the boost fades well below the tester current and the rest of the charge settles with C_pin / gm(XMDIODE), about 32 us at 100 pF, while VALID waits only for READY. IREF_TEST now enters a regulated input that holds the pin at one level whatever the current (note Regulated tester input in the injector).

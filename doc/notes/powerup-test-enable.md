@@ -21,3 +21,7 @@ The pin is not fixed, so test_step_powerup_en misses at every corner. Either the
 ## Pin boost
 
 The injector now charges the tester pin itself while TEST_EN is high, with a boost that fades below the diode's level (note Tester pin boost in the injector). test_step_powerup_en is met at the five corners, from -3.33 % at ss_hot to +0.553 % at ff_cold (same command, schematic). The boost does not gate VALID, so a tester current applied long after VDD is still not waited for.
+
+## Regulated input
+
+The boost has been replaced by a regulated input that holds the pin at one level whatever the tester current (note Regulated tester input in the injector). test_step_powerup_en now reads -0.35 to -0.59 % at the five corners, and with 100 pF on the pin -0.35 to -0.60 % (schematic).
