@@ -4,23 +4,24 @@
 
 .include ../circuits/sustz_channel.sp
 
-.param tramp = 2u
-.param dip   = 0
+.param tramp     = 2u
+.param dip       = 0
+.param dip_level = 0.5
 
 * ---- Supply dip ----------------------------------------------------------------
-* With dip = 1, VDD falls to 0.5 V in 1 us once the channel has settled, stays
-* there 10 us and returns in 1 us. Otherwise the dip lies past the end of the
-* run.
+* With dip = 1, VDD falls to dip_level in 1 us once the channel has settled,
+* stays there 10 us and returns in 1 us. Otherwise the dip lies past the end
+* of the run.
 
 .param tdown = {dip > 0.5 ? tramp + 40u : 1}
 .param tback = {tdown + 12u}
 .param tstop = {dip > 0.5 ? tback + 50u : tramp + 60u}
 
 * ---- Supply ramp, photodiode and load ------------------------------------------
-* tref and tbk carry the ramp end and the return from the dip into the
-* measures.
+* tref, tdn and tbk carry the ramp end, the start of the dip and the return
+* from it into the measures.
 
-vdd    vdd    0      pwl(0 0 {tramp} {vdd} {tdown} {vdd} {tdown + 1u} 0.5 {tback - 1u} 0.5 {tback} {vdd})
+vdd    vdd    0      pwl(0 0 {tramp} {vdd} {tdown} {vdd} {tdown + 1u} {dip_level} {tback - 1u} {dip_level} {tback} {vdd})
 vtref  tref   0      {tramp}
 vtdown tdn    0      {tdown}
 vtback tbk    0      {tback}
@@ -44,7 +45,7 @@ xdut   vdd 0 in out iref ten clk rst_n valid sustz_channel
 .tran 200n {tstop}
 
 .control
-save v(vdd) v(tref) v(tdn) v(tbk) v(out) v(xdut.xcore.t) @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+save v(vdd) v(tref) v(tdn) v(tbk) v(out) v(xdut.xcore.t) v(xdut.ready) @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 run
 
 let core = @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
@@ -70,13 +71,27 @@ meas tran bypass_off when v(xdut.xcore.t)=0.9 rise=1
 let bypass_us = (bypass_off - ramp) / 1u
 print ibias_na settle_us bypass_us
 
-* Dip case, timed from the return of VDD to its level
+* Ramp case: the supply at the last rise of READY through 0.9 V, where the
+* sequencer's input bridge reads it. A READY that follows VDD from the start
+* reads 0.9 V here.
+if back ge stop
+  meas tran ready_at when v(xdut.ready)=0.9 rise=last
+  meas tran ready_rise_v find v(vdd) at=ready_at
+  print ready_rise_v
+end
+
+* Dip case, timed from the return of VDD to its level. READY is judged over
+* the flat part of the dip from 1 us after VDD reaches its level, which leaves
+* the detector that long to empty the timer.
 if back lt stop
   let dip_settle_us = (vecmax(time * outside) - back) / 1u
   if dip_settle_us lt 0
     let dip_settle_us = 0
   end
-  print dip_settle_us
+  let flat_from = down + 2u
+  let flat_to = back - 1u
+  meas tran ready_dip_v max v(xdut.ready) from=$&flat_from to=$&flat_to
+  print dip_settle_us ready_dip_v
 end
 rusage time
 .endc

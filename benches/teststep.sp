@@ -13,6 +13,12 @@
 * the ramp. The sequencer then waits for READY, the steps after VALID run until
 * TEST_EN falls at t_exit_en with CLK stopped, and the bench-source step
 * follows 3 us later.
+* With dip at 1 as well, VDD falls to dip_level in 1 us at t_dip, stays there
+* 10 us and returns in 1 us, while TEST_EN stays high and CLK runs. TEST_EN
+* falls t_hold after the end of the ramp or the dip.
+* t_clock_en delays the clock's start. On a slow ramp at ss_hot the solver
+* takes minutes per microsecond while clock edges meet a supply of a few
+* millivolts, so the 200 us ramp starts the clock at 5 us (40 to 45 mV).
 
 .include ../circuits/sustz_channel.sp
 
@@ -22,7 +28,13 @@
 .param t_power = 0
 .param tramp = 2u
 .param powerup_en = 0
-.param t_exit_en = 56u
+.param dip = 0
+.param dip_level = 1.0
+.param t_dip = {dip > 0.5 ? 40u : 1}
+.param t_supply = {dip > 0.5 ? t_dip + 12u : tramp}
+.param t_hold = 54u
+.param t_clock_en = 0
+.param t_exit_en = {t_hold + t_supply}
 .param v_start = {t_power > 0 || powerup_en > 0 ? 0 : vdd}
 .param i_start = {t_power > 0 || powerup_en > 0 ? 0 : iref_test}
 
@@ -31,7 +43,7 @@
 .param t_test_end = {powerup_en > 0 ? t_exit_en : t_power + t_exit}
 .param t_bench = {powerup_en > 0 ? t_exit_en + 3u : t_power + 1u}
 .param t_enable = {powerup_en > 0 ? 1n : t_power + 4u}
-.param t_clock = {powerup_en > 0 ? 0 : t_power}
+.param t_clock = {t_clock_en + (powerup_en > 0 ? 0 : t_power)}
 .param clocks = {floor((t_test_end - t_clock) / 125n + 0.5)}
 .param t_stop = {t_test_end + (powerup_en > 0 ? 8u : 2u)}
 .param t_dark = {powerup_en > 0 ? t_stop - 0.5u : t_power + 0.5u}
@@ -42,7 +54,7 @@
 
 * ---- Supply, photodiode and load -----------------------------------------------
 
-vdd    vdd    0      pwl(0 {v_start} {tramp} {vdd})
+vdd    vdd    0      pwl(0 {v_start} {tramp} {vdd} {t_dip} {vdd} {t_dip + 1u} {dip_level} {t_dip + 11u} {dip_level} {t_dip + 12u} {vdd})
 cpd    in     0      1p
 cload  out    0      200f
 iph    in     0      pulse(0 {iph_step} {t_bench} 20n 20n 1.98u 100u)

@@ -34,14 +34,14 @@ xcbn   VBN   VSS             sky130_fd_pr__cap_mim_m3_1 w=32 l=32               
 * ---- Filter bypass at power-up -------------------------------------------------
 * The dark level follows VBN, and the filter time constants would hold OUT off
 * its level for over 100 us. FAST shorts RBN and RBP until the timer node T,
-* charged from VBP once the bias runs, crosses the inverter threshold. T then
-* sits at VDD and the timer draws no current. The second VBN leg runs only
-* while DEAD is high, so its switches kick VBND while RBN is still shorted
-* and not at the end of the bypass.
+* charged from VBP once both detectors below release it, crosses the inverter
+* threshold. T then sits at VDD and the timer draws no current. The second VBN
+* leg runs only while DEAD is high, so its switches kick VBND while RBN is
+* still shorted and not at the end of the bypass.
 
 xmtc   T     VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.5  l=8 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  $ timer charge, about 50 nA at tt
 xct    T     VSS             sky130_fd_pr__cap_mim_m3_1 w=20 l=13                                           $ timer, 0.52 pF, about 9 us at tt
-xmtip  FAST  T     VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ inverter, skewed high, reads T left at the dip level as low at ss_cold
+xmtip  FAST  T     VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ inverter, skewed high
 xmtin  FAST  T     VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter
 xmby   VBND  FAST  VBN  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ RBN bypass, 1 fF of gate
 xmbp   IBIAS FAST  VBP  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ RBP bypass, 1 fF of gate on 1.46 pF
@@ -51,7 +51,9 @@ xmjn   VBNN  DEAD  VBND VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218
 * ---- Bias detector -------------------------------------------------------------
 * DEAD stays high until the VBN diode carries a good part of its current, so T
 * does not start before CBN has charged, and the second VBN leg runs only
-* then. The chain's gates sit on VBND, so it weakens once the bias runs.
+* then. The chain's gates sit on VBND, so it weakens once the bias runs. With
+* the bias dead and the supply up, the chain holds T empty, where the supply
+* detector's currents have vanished.
 
 xmdp_1 DEAD  VBND  DP1  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak chain, L 10 for a bin that passes at ss
 xmdp_2 DP1   VBND  DP2  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -61,24 +63,41 @@ xmdn   DEAD  VBND  DS   VSS  sky130_fd_pr__nfet_01v8 w=4  l=20 nf=1 ad=1.16  as=
 xrd    DS    VSS   VSS       sky130_fd_pr__res_high_po w=0.35 l=80 
 xmtd   T     DEAD  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds T while DEAD is high
 
-* ---- Re-arm after a supply dip -------------------------------------------------
-* A dip stops the bias but leaves T at the dip level and CBN holding VBND up,
-* so the detector above misses it and the bypass would close only for the
-* short rest of the timer. FAST sits low through the dip and rises with VDD
-* on its return, and that edge, coupled into KICK, empties T, so the timer
-* runs in full after every dip. An edge of VDD itself does not serve,
-* because its fall leaves KICK clamped at -0.5 V and its rise at ss_cold then
-* stays below threshold. The re-arm sits in the core, so the bias and the
-* core keep their ports.
+* ---- Supply detector -----------------------------------------------------------
+* A replica of the MF and MG stack sits under a PMOS feed on VBP. Its top
+* device runs at about 100 times the current density of MF, so the top node SD
+* stands 0.30 to 0.35 V above the dark level, and that margin grows with
+* temperature where the dark level falls. Once VDD no longer clears SD by the
+* feed's headroom, the replica's current falls below the reference, LOW rises,
+* T is emptied and READY is pulled to VSS. CBP holds VBP one Vsg below a
+* falling VDD, so both currents last through a fast dip until LOW has risen.
+* The density sits in the top device because the mid node SE must follow a
+* fast fall, and 0.42/4 um there keeps its gate load near 30 fF.
+* The ratio of the reference to the feed sets the trip, and a larger fraction
+* raises it steeply (0.57 against 0.5 raised it by 40 mV at ff_hot). The feed
+* and the reference follow the VBP diode's current, about IBIAS/11 and
+* IBIAS/19 at tt.
 
-xck    FAST  KICK            sky130_fd_pr__cap_mim_m3_1 w=7  l=7                                            $ 98 fF, 0.16 uA on a 1.6 V/us edge
-xmkd   KICK  KICK  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ diode, KICK near 0.7 V on the edge, 0 at rest
-xmtk   T     KICK  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1  l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ 40 times the diode, empties T within the edge
+xmsf_1 SD    VBP   SF   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ feed, 46 nA at tt
+xmsf_2 SF    VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsr1  SD    SD    SM   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ replica of MF, three in series, body at VSS as in MF
+xmsr1b SM    SD    SN   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsr1c SN    SD    SE   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsr2  SE    SE    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ replica of MG
+xmsm   LOW   SE    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ mirror, 1:1
+xmsq_1 LOW   VBP   SQ1  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reference, 26 nA at tt, 0.57 of the feed
+xmsq_2 SQ1   VBP   SQ2  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsq_3 SQ2   VBP   SQ3  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsq_4 SQ3   VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmtl   T     LOW   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties T, small gate keeps LOW fast
+xmrl   READY LOW   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ READY to VSS, also at a 0.5 V supply
 
 * ---- Ready output --------------------------------------------------------------
+* The NMOS is four times stronger than the PMOS, so READY stays at VSS while
+* FAST is high even at a supply of 0.5 V, where both are in weak inversion.
 
 xmrp   READY FAST  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter on FAST, slow edge keeps READY off IBIAS and VBP
-xmrn   READY FAST  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrn   READY FAST  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- Input follower F ----------------------------------------------------------
 

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import argparse
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -34,14 +35,23 @@ def switch(text):
     return bool(value)
 
 
-def valid_edges(time, valid):
-    """First rise of VALID, and its first fall after that rise (None while it stays high)."""
+def valid_windows(time, valid):
+    """Every VALID-high window as (rise, fall), fall None while VALID stays high to the end."""
     edges, directions = find_edges(time, valid)
     rising = edges[directions > 0]
     if len(rising) == 0:
         raise StepGainError("VALID never rises, so no test step is valid")
-    falling = edges[(directions < 0) & (edges > rising[0])]
-    return float(rising[0]), (float(falling[0]) if len(falling) else None)
+    windows = []
+    for rise in rising:
+        falling = edges[(directions < 0) & (edges > rise)]
+        windows.append((float(rise), float(falling[0]) if len(falling) else None))
+    return windows
+
+
+@dataclass
+class StepSet:
+    relative: np.ndarray
+    transimpedance: float
 
 
 def step_errors(bench, test, current):
@@ -60,26 +70,34 @@ def error_pct(columns, current, bench_stop=None, test_stop=None, delay=0.0, out=
 
     Normally both windows start delay seconds into the record. With
     bench_after_exit the test steps run from VALID to the test exit, where
-    VALID falls, and the bench-source step follows the exit.
+    VALID falls for the last time, and the bench-source step follows the exit.
+    VALID may fall and rise again before that (a supply dip), and the steps of
+    every window in which it is high are judged.
     """
     for name in (out, control, valid, injector):
         if name not in columns:
             raise StepGainError(f"no column '{name}' (have {', '.join(columns)})")
     time = columns["time"] if "time" in columns else next(iter(columns.values()))
-    rise, fall = valid_edges(time, columns[valid])
-    start = rise + VALID_GUARD
+    windows = valid_windows(time, columns[valid])
+
+    # INJ_ON period over the whole record, where the exit and a supply dip cut
+    # only a few intervals short
+    edges, _ = find_edges(time, columns[injector])
+    if len(edges) < 2:
+        raise StepGainError("fewer than two INJ_ON edges in the record")
+    period = float(np.median(np.diff(edges)))
 
     if bench_after_exit:
-        if fall is None:
+        exit_at = windows[-1][1]
+        if exit_at is None:
             raise StepGainError("VALID never falls, so the record holds no test exit")
+        bench = measure(time, columns[out], columns[control], current, exit_at, time[-1])
 
-        # The last step judged must settle before the exit.
-        inside = (time >= start) & (time <= fall)
-        edges, _ = find_edges(time[inside], columns[injector][inside])
-        if len(edges) < 2:
-            raise StepGainError(f"fewer than two INJ_ON edges between VALID at {rise:g} s and the exit at {fall:g} s")
-        test_stop = fall - float(np.median(np.diff(edges))) - VALID_GUARD
-        bench = measure(time, columns[out], columns[control], current, fall, time[-1])
+        # A VALID that falls in a dip and never rises again must not pass for
+        # the exit, so the bench step has to follow its last fall closely.
+        if bench.edges[0] - exit_at > period:
+            raise StepGainError(f"VALID last falls at {exit_at:g} s, more than one INJ_ON period before the "
+                                f"bench step at {bench.edges[0]:g} s, so it never rose again before the exit")
     else:
         if bench_stop is None or test_stop is None:
             raise StepGainError("the bench and test windows need their stop times")
@@ -87,9 +105,25 @@ def error_pct(columns, current, bench_stop=None, test_stop=None, delay=0.0, out=
         test_stop += delay
         bench = measure(time, columns[out], columns[control], current, time[0] + delay, bench_stop)
 
-    if start >= test_stop:
-        raise StepGainError(f"VALID rises at {start:g} s, after the test window ends at {test_stop:g} s")
-    test = measure(time, columns[out], columns[injector], current, start, test_stop)
+    # Every step whose settled windows lie inside a VALID-high window counts.
+    # Where VALID falls, the last step judged must settle before the fall.
+    tests = []
+    for rise, fall in windows:
+        start = rise + VALID_GUARD
+        stop = test_stop if fall is None else fall - period - VALID_GUARD
+        if not bench_after_exit and fall is not None:
+            stop = min(stop, test_stop)
+        if stop is None or stop <= start:
+            continue
+        inside = (time >= start) & (time <= stop)
+        if len(find_edges(time[inside], columns[injector][inside])[0]) == 0:
+            continue
+        tests.append(measure(time, columns[out], columns[injector], current, start, stop))
+    if not tests:
+        raise StepGainError(f"no complete test step while VALID is high (first rise at {windows[0][0]:g} s)")
+
+    relative = np.concatenate([test.relative for test in tests])
+    test = StepSet(relative, float(np.mean(relative)) / current)
     errors = step_errors(bench, test, current)
 
     result = bench.transimpedance, test.transimpedance, worst(errors)

@@ -236,3 +236,93 @@ def test_switch(text, value):
 def test_switch_garbled_fails(text):
     with pytest.raises(Exception):
         teststep.switch(text)
+
+
+# ---- VALID falling in a supply dip ---------------------------------------------
+# VALID from 12.25 us, falls at 24.6 us when READY drops in a dip that moves OUT
+# from 24.3 to 36 us, rises again at 40.25 us and falls at the exit at 54.25 us.
+# INJ_ON edges every 4 us, cleared at 24.6 us, running again from 36.25 us. The
+# steps judged are at 16.25 and 20.25 us and at 44.25 and 48.25 us.
+
+DIP_EXIT = 54.25e-6
+DIP_RISES = (8.25e-6, 16.25e-6, 24.25e-6, 36.25e-6, 44.25e-6, 52.25e-6)
+
+
+def record_dip(steps_z, bench_z=200e3, valid_again=40.25e-6, stuck_ready=False, stop=62e-6):
+    time = np.arange(0, stop, 5e-9)
+    dark = 1.2
+    injector = np.zeros_like(time)
+    rises = DIP_RISES if not stuck_ready else DIP_RISES[:2] + (24.25e-6, 32.25e-6, 40.25e-6, 48.25e-6)
+    for rise in rises:
+        fall = rise + 4e-6
+        if not stuck_ready and rise == 24.25e-6:
+            fall = 24.6e-6
+        injector[(time >= rise) & (time < min(fall, DIP_EXIT))] = 1.8
+
+    # OUT follows INJ_ON with the step of each edge, numbered in time
+    edges, directions = teststep.find_edges(time, injector)
+    levels, level = [dark], dark
+    sizes = dict(zip((16.25e-6, 20.25e-6, 44.25e-6, 48.25e-6), steps_z))
+    for edge, direction in zip(edges, directions):
+        z = next((value for at, value in sizes.items() if abs(edge - at) < 10e-9), 200e3)
+        level += direction * z * CURRENT
+        levels.append(level)
+    out = rc_response(time, list(edges) + [57.25e-6, 59.25e-6],
+                      levels + [levels[-1] + bench_z * CURRENT, levels[-1]])
+    sag = (time >= 24.3e-6) & (time < 36e-6)
+    out[sag] -= 0.2 * np.sin(np.pi * (time[sag] - 24.3e-6) / 11.7e-6)
+
+    valid = np.zeros_like(time)
+    if stuck_ready:
+        valid[(time >= 12.25e-6) & (time < DIP_EXIT)] = 1.8
+    else:
+        valid[(time >= 12.25e-6) & (time < 24.6e-6)] = 1.8
+        if valid_again is not None:
+            valid[(time >= valid_again) & (time < DIP_EXIT)] = 1.8
+    control = ((time >= 57.25e-6) & (time < 59.25e-6)).astype(float)
+    return {"time": time, "v(out)": out, "v(ctl)": control, "v(valid)": valid, "v(xdut.inj_on)": injector}
+
+
+def test_dip_known_answer():
+    bench, test, error, errors = teststep.error_pct(record_dip((190e3,) * 4), CURRENT, bench_after_exit=True,
+                                                    details=True)
+    assert bench == pytest.approx(200e3, rel=1e-3)
+    assert test == pytest.approx(190e3, rel=1e-3)
+    assert error == pytest.approx(-5.0, abs=0.05)
+    assert len(errors) == 4
+
+
+@pytest.mark.parametrize("steps_z, expected", [
+    ((200e3, 200e3, 240e3, 200e3), 20.0),
+    ((240e3, 200e3, 200e3, 200e3), 20.0),
+    ((200e3, 200e3, 200e3, 170e3), -15.0),
+    ((170e3, 200e3, 200e3, 200e3), -15.0),
+])
+def test_dip_every_window_judged(steps_z, expected):
+    _, _, error = teststep.error_pct(record_dip(steps_z), CURRENT, bench_after_exit=True)
+    assert error == pytest.approx(expected, abs=0.1)
+
+
+def test_dip_stuck_ready_reports_the_sag():
+    # VALID stays high through the dip, so the steps taken in the sag count
+    _, _, error, errors = teststep.error_pct(record_dip((200e3,) * 4, stuck_ready=True), CURRENT,
+                                             bench_after_exit=True, details=True)
+    assert len(errors) > 4
+    assert abs(error) > 10
+
+
+def test_dip_valid_never_back_fails():
+    with pytest.raises(StepGainError, match="never rose again"):
+        teststep.error_pct(record_dip((200e3,) * 4, valid_again=None), CURRENT, bench_after_exit=True)
+
+
+def test_dip_valid_never_rises_fails():
+    columns = record_dip((200e3,) * 4)
+    columns["v(valid)"][:] = 0
+    with pytest.raises(StepGainError, match="VALID never rises"):
+        teststep.error_pct(columns, CURRENT, bench_after_exit=True)
+
+
+def test_dip_truncated_fails():
+    with pytest.raises(StepGainError):
+        teststep.error_pct(record_dip((200e3,) * 4, stop=60e-6), CURRENT, bench_after_exit=True)

@@ -21,3 +21,5 @@ The same capacitor is driven from FAST instead of VDD. FAST sits low through the
 The startup bench with dip = 1 then gave 4.1 us at tt, 5.3 us at ss_cold and 3.5 us at ff_hot (schematic). With the final core, whose sink is degenerated, whose CBN is 2.05 pF and whose timer capacitor is 0.52 pF, the own row startup_dip reads 5.3 us at tt, 8.4 us at ss_cold, 6.8 us at ss_hot, 4.3 us at ff_cold and 3.4 us at ff_hot, and startup_settle after the 2 us ramp reads 8.0 to 18.3 us, worst at ss_cold (`signoff sim signoff/sustz.toml startup --schematic` at the five corners). READY rises 21.2 us after the ramp at ss_cold and 10.9 us at ff_hot, 2.8 to 4.3 us after OUT has settled at each corner.
 
 A return of VDD much slower than the timer does not produce the edge, so such a dip re-arms only the rest of the timer. The bias's own start-up sense node would catch every dip, but it needs a port on both the bias and the core.
+
+The re-arm through KICK served only dips below about 0.7 V, and KICK rested below VSS once the bypass ended. It was replaced by the supply detector (note READY and the bypass missed dips above about 0.7 V and slow ramps).
