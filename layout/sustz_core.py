@@ -28,41 +28,59 @@ MOS = {
     "xms":    (60,   0.2,  1,     6,      "VSS",   "B",     "OUT"),
     "xm4":    (4,    2,    8,     2,      "Y",     "VBP",   "VDD"),
     "xmss":   (4,    2,    6,     2,      "OUT",   "VBP",   "VDD"),
-    "xmpb":   (4,    2,    1,     2,      "IBIAS", "IBIAS", "VDD"),
-    "xmpn1":  (4,    2,    1,     2,      "VBND",  "VBP",   "VDD"),
-    "xmpn2":  (4,    2,    1,     2,      "VBNP",  "VBP",   "VDD"),
+    "xmpr":   (4,    2,    2,     2,      "VBNP",  "VBP",   "VDD"),
+    "xmpb":   (2,    2,    1,     2,      "IBIAS", "IBIAS", "VDD"),
+    "xmpn":   (2,    2,    1,     2,      "VBND",  "VBP",   "VDD"),
     "xmk1":   (4,    20,   1,     4,      "G",     "VBN",   "KS1"),
     "xmk2":   (4,    20,   1,     4,      "G",     "VBN",   "KS2"),
-    "xmnb1":  (4,    20,   1,     4,      "VBND",  "VBND",  "NS1"),
-    "xmnb2":  (4,    20,   1,     4,      "VBNN",  "VBND",  "NS2"),
+    "xmnb1":  (4,    20,   1,     4,      "VBND",  "VBND",  "VBNM"),
+    "xmnb2":  (4,    20,   1,     4,      "VBNM",  "VBND",  "NS1"),
+    "xmnr1":  (4,    20,   1,     4,      "VBNN",  "VBNN",  "NR1"),
+    "xmnr2":  (4,    20,   1,     4,      "VBNN",  "VBNN",  "NR2"),
     "xmdn":   (4,    20,   1,     4,      "DEAD",  "VBND",  "DS"),
+    "xmkp":   (0.42, 16,   1,     0.42,   "VBP",   "DEAD",  "VSS"),
+    "xmkk":   (0.42, 8,    1,     0.42,   "KP",    "KP",    "VSS"),
+    "xmke":   (1,    0.5,  1,     1,      "VBP",   "KP",    "VSS"),
+    "xmkt":   (0.42, 4,    1,     0.42,   "KP",    "T",     "VSS"),
+    "xmtd":   (0.42, 4,    1,     0.42,   "T",     "DEAD",  "VSS"),
     "xmtc":   (0.5,  8,    1,     0.5,    "T",     "VBP",   "VDD"),
-    "xmtip":  (2, 0.5, 1, 2, "FAST", "T", "VDD"),
-    "xmrp":   (0.42, 4, 1, 0.42, "READY", "FAST", "VDD"),
+    "xmtip":  (2,    0.5,  1,     2,      "FAST",  "T",     "VDD"),
+    "xmtin":  (0.42, 1,    1,     0.42,   "FAST",  "T",     "VSS"),
+    "xmrp":   (0.42, 4,    1,     0.42,   "READY", "FAST",  "VDD"),
+    "xmrn":   (0.42, 1,    1,     0.42,   "READY", "FAST",  "VSS"),
+    "xmby":   (0.42, 0.5,  1,     0.42,   "VBND",  "FAST",  "VBN"),
+    "xmbp":   (0.42, 0.5,  1,     0.42,   "IBIAS", "FAST",  "VBP"),
+    "xmjp":   (0.42, 0.5,  1,     0.42,   "VBNP",  "FAST",  "VBNN"),
+    "xmjn":   (0.42, 0.5,  1,     0.42,   "VBNN",  "FAST",  "VBND"),
+    "xmtl":   (0.42, 0.5,  1,     0.42,   "T",     "LOW",   "VSS"),
+    "xmrl":   (0.42, 0.5,  1,     0.42,   "READY", "LOW",   "VSS"),
     "xmdp1":  (0.42, 10,   1,     0.42,   "DEAD",  "VBND",  "DP1"),
     "xmdp2":  (0.42, 10,   1,     0.42,   "DP1",   "VBND",  "DP2"),
     "xmdp3":  (0.42, 10,   1,     0.42,   "DP2",   "VBND",  "DP3"),
     "xmdp4":  (0.42, 10,   1,     0.42,   "DP3",   "VBND",  "VDD"),
-    "xmtin":  (0.42, 1, 1, 0.42, "FAST", "T", "VSS"),
-    "xmrn":   (0.42, 4, 1, 0.42, "READY", "FAST", "VSS"),
-    "xmby":   (0.42, 0.5,  1,     0.42,   "VBND",  "FAST",  "VBN"),
-    "xmbp":   (0.42, 0.5,  1,     0.42,   "IBIAS", "FAST",  "VBP"),
-    "xmjp":   (0.42, 0.5,  1,     0.42,   "VBNP",  "DEAD",  "VBND"),
-    "xmjn":   (0.42, 0.5,  1,     0.42,   "VBNN",  "DEAD",  "VBND"),
-    "xmtd":   (0.42, 4,    1,     0.42,   "T",     "DEAD",  "VSS"),
-    "xmkd":   (0.42, 8,    1,     0.42,   "KICK",  "KICK",  "VSS"),
-    "xmtk":   (1,    0.5,  1,     1,      "T",     "KICK",  "VSS"),
+    "xmsf1":  (0.42, 4,    1,     0.42,   "SD",    "VBP",   "SF"),
+    "xmsf2":  (0.42, 4,    1,     0.42,   "SF",    "VBP",   "VDD"),
+    "xmsr1":  (0.42, 16,   1,     0.42,   "SD",    "SD",    "SM"),
+    "xmsr1b": (0.42, 16,   1,     0.42,   "SM",    "SD",    "SN"),
+    "xmsr1c": (0.42, 16,   1,     0.42,   "SN",    "SD",    "SE"),
+    "xmsr2":  (0.42, 4,    1,     0.42,   "SE",    "SE",    "VSS"),
+    "xmsm":   (0.42, 4,    1,     0.42,   "LOW",   "SE",    "VSS"),
+    "xmsq1":  (0.42, 3.5,  1,     0.42,   "LOW",   "VBP",   "SQ1"),
+    "xmsq2":  (0.42, 3.5,  1,     0.42,   "SQ1",   "VBP",   "SQ2"),
+    "xmsq3":  (0.42, 3.5,  1,     0.42,   "SQ2",   "VBP",   "SQ3"),
+    "xmsq4":  (0.42, 3.5,  1,     0.42,   "SQ3",   "VBP",   "VDD"),
 }
 
 # Resistors are cut into an even number of equal straight segments of at most
-# SEGMENT long, so both ends of each come out at the bottom of the bank. The
-# long filter resistors lie far from the channel and Rf and Rc at its end.
+# SEGMENT long, so both ends of each come out at the bottom of the bank. Each
+# filter resistor is 50 segments of 43 um, as wide as its MIM above it.
 RES = {
     #          w      l      ends
-    "xrbp":  (0.35,  6000,  "IBIAS", "VBP"),
-    "xrbn":  (0.35,  4000,  "VBND", "VBN"),
-    "xrn1":  (0.35,  80,    "NS1",  "VSS"),
-    "xrn2":  (0.35,  80,    "NS2",  "VSS"),
+    "xrbp":  (0.35,  2150,  "IBIAS", "VBP"),
+    "xrbn":  (0.35,  2150,  "VBND", "VBN"),
+    "xrn":   (0.35,  148,   "NS1",  "VSS"),
+    "xrr1":  (0.35,  80,    "NR1",  "VSS"),
+    "xrr2":  (0.35,  80,    "NR2",  "VSS"),
     "xrd":   (0.35,  80,    "DS",   "VSS"),
     "xrk1":  (0.35,  80,    "KS1",  "VSS"),
     "xrk2":  (0.35,  80,    "KS2",  "VSS"),
@@ -70,18 +88,17 @@ RES = {
     "xrf":   (0.69,  425,   "OUT",  "FB"),
     "xrc":   (0.35,  160,   "B",    "C"),
 }
-SEGMENT = 45
+SEGMENT = 43
 
 # MIM capacitors, left to right over the resistors. The top plate comes first.
-# Each filter MIM lies over its own resistor, whose segments take about the
-# same area for the filter's time constant.
+# Each filter MIM lies over its own resistor's segments.
 CAP = {
     #         w    l    top     bottom  over
-    "xcbp": (27,  27,  "VBP",  "VDD",  "xrbp"),
-    "xcbn": (32,  32,  "VBN",  "VSS",  "xrbn"),
+    "xcbp": (43,  43,  "VBP",  "VDD",  "xrbp"),
+    "xcbn": (43,  43,  "VBN",  "VSS",  "xrbn"),
     "xcc":  (20,  20,  "C",    "VSS",  None),
     "xct":  (20,  13,  "T",    "VSS",  None),
-    "xck":  (7,   7,   "FAST", "KICK", None),
+    "xckp": (7,   7,   "FAST", "KP",   None),
     "xcf":  (8,   8,   "OUT",  "FB",   None),
 }
 
@@ -93,23 +110,33 @@ CAP = {
 # load row, so that G stays short. Each sink and VBN diode unit has a
 # degeneration resistor of its own, so no two of them share a strip. The units
 # lie as islands in two rows, the diode units on a diagonal and the sink units
-# on the other, which also halves the width of the column.
+# on the other, which also halves the width of the column. The replica leg's
+# diode lies above them, and the bias detector's long PMOS chain at the foot
+# of the column, where no row above the passives needs the channel. The mirror
+# units of VBP lie in one common-centroid island, with the one-finger VBP diode
+# and VBN leg beside it, because a single finger cannot pair around a strip.
 
 ROWS = [
+    ("chain",  "column", "p", "VDD", [("DEAD", "xmdp1", "DP1", "xmdp2", "DP2", "xmdp3", "DP3", "xmdp4", "VDD")]),
     ("input",  "column", "n", "VSS", [["xmf"]]),
     ("gain",   "column", "n", "VSS", [["xmg"]]),
     ("shift",  "column", "p", "OUT", [["xms"]]),
     ("load",   "column", "p", "Y",   [("Y", "xml", "B", "xml", "Y", "xmd", "G", "xmd", "Y",
                                        "xml", "B", "xml", "Y", "xm3", "VSS", "xm3", "Y", "xml", "B")]),
-    ("sink",   "column", "n", "VSS", [("NS1", "xmnb1", "VBND"), ("KS1", "xmk1", "G")]),
-    ("sink2",  "column", "n", "VSS", [("G", "xmk2", "KS2"), ("VBNN", "xmnb2", "NS2")]),
-    ("timer",  "above",  "n", "VSS", [("T", "xmtd", "VSS"), ("KICK", "xmkd", "VSS"), ("T", "xmtk", "VSS"),
-                                      ("FAST", "xmtin", "VSS"), ("VSS", "xmrn", "READY"), ("DS", "xmdn", "DEAD"),
-                                      ("IBIAS", "xmbp", "VBP"), ("VBN", "xmby", "VBND"),
-                                      ("VBNN", "xmjn", "VBND", "xmjp", "VBNP")]),
-    ("source", "above",  "p", "VDD", [["xm4", "xmss", "xmpb", "xmpn1", "xmpn2"],
+    ("sink",   "column", "n", "VSS", [("VBND", "xmnb1", "VBNM"), ("KS1", "xmk1", "G")]),
+    ("sink2",  "column", "n", "VSS", [("G", "xmk2", "KS2"), ("VBNM", "xmnb2", "NS1")]),
+    ("replica", "column", "n", "VSS", [("NR1", "xmnr1", "VBNN", "xmnr2", "NR2")]),
+    ("timer",  "above",  "n", "VSS", [("VBP", "xmkp", "VSS"), ("KP", "xmkk", "VSS"), ("VBP", "xmke", "VSS"),
+                                      ("T", "xmtd", "VSS", "xmkt", "KP"),
+                                      ("FAST", "xmtin", "VSS", "xmrn", "READY"), ("T", "xmtl", "VSS", "xmrl", "READY"),
+                                      ("IBIAS", "xmbp", "VBP"), ("VBN", "xmby", "VBND", "xmjn", "VBNN", "xmjp", "VBNP"),
+                                      ("DS", "xmdn", "DEAD"),
+                                      ("SE", "xmsr2", "VSS", "xmsm", "LOW"),
+                                      ("SD", "xmsr1", "SM", "xmsr1b", "SN", "xmsr1c", "SE")]),
+    ("source", "above",  "p", "VDD", [["xm4", "xmss", "xmpr"], ("IBIAS", "xmpb", "VDD", "xmpn", "VBND"),
                                       ("FAST", "xmtip", "VDD"), ("VDD", "xmrp", "READY"), ("T", "xmtc", "VDD"),
-                                      ("DEAD", "xmdp1", "DP1", "xmdp2", "DP2", "xmdp3", "DP3", "xmdp4", "VDD")]),
+                                      ("SD", "xmsf1", "SF", "xmsf2", "VDD"),
+                                      ("LOW", "xmsq1", "SQ1", "xmsq2", "SQ2", "xmsq3", "SQ3", "xmsq4", "VDD")]),
 ]
 GUARDED = {"input"}
 
@@ -124,10 +151,10 @@ GUARDED = {"input"}
 # Their tracks then never run past each other, and only the tracks of the
 # nets that both use need the lift of the floor plan.
 
-SPINES = ["FAST", "KICK", "READY", "T", "DEAD", "VBNP", "DS", "IBIAS", "VBP",
-          "VSS", "VBNN", "VBND", "VBN", "VDD", "Y",
-          "NS1", "NS2", "KS1", "KS2", "A", "G", "", "B", "", "OUT"]
-BAND = ["FB", "VSS", "FAST", "KICK", "T", "NS1", "NS2", "DS", "KS1", "KS2", "A", "IBIAS", "VBP", "VBND",
+SPINES = ["FAST", "KP", "READY", "T", "LOW", "VBNP", "DS", "IBIAS", "VBP",
+          "DEAD", "SD", "SE", "VSS", "VBNN", "VBND", "VBN", "VDD", "Y",
+          "NR1", "NR2", "VBNM", "NS1", "KS1", "KS2", "A", "G", "", "B", "", "OUT"]
+BAND = ["FB", "VSS", "FAST", "KP", "T", "NR1", "NR2", "DS", "NS1", "KS1", "KS2", "A", "IBIAS", "VBP", "VBND",
         "VBN", "VDD", "C", "B", "OUT"]
 
 # Nets whose tracks lie next to the diffusion of each row, away from the rails.
@@ -135,9 +162,10 @@ NEAR = ["B"]
 
 PORTS = ["VDD", "VSS", "IN", "FB", "OUT", "IBIAS", "READY"]
 
-# Inner nets labelled as well. The two sink units are alike, so without a
-# label the extraction cannot tell their sources apart and leaves them unnamed.
-NAMED = ["KS1", "KS2"]
+# Inner nets labelled as well. The two sink units are alike, and so are the two
+# VBN diode units, so without a label the extraction cannot tell their sources
+# apart and leaves them unnamed.
+NAMED = ["KS1", "KS2", "VBNM", "NS1"]
 
 # ---- Layers -------------------------------------------------------------------
 
@@ -226,15 +254,15 @@ def via3(x, y):
     square(VIA3, x, y, 0.2)
 
 
-def contacted_strip(x, y0, y1):
+def contacted_strip(x, y0, y1, metal=True):
     """licon and li along a vertical strip of diff or tap at x, and two mcons
-    at its foot. Metal stays off the rest of the strip to keep the coupling
-    between drains and gates low."""
+    at its foot unless the strip takes no metal. Metal stays off the rest of
+    the strip to keep the coupling between drains and gates low."""
     for y in column(y0 + 0.12, y1 - 0.12, 0.34):
         square(LICON, x, y, CONTACT)
     box(LI, x - 0.085, y0 + 0.04, x + 0.085, y1 - 0.04)
     mcons = column(y0 + 0.12, y1 - 0.12, 0.36)[:2]
-    for y in mcons:
+    for y in mcons if metal else []:
         square(MCON, x, y, CONTACT)
     return mcons
 
@@ -338,6 +366,20 @@ def island_plan(devices):
     return finger, lengths, strips, gates
 
 
+def inner_nets():
+    """Nets of a single strip inside a series stack, which the shared
+    diffusion joins and no track needs to reach."""
+    strips, gates = [], set()
+    for *_, islands in ROWS:
+        for devices in islands:
+            _, _, island_strips, island_gates = island_plan(devices)
+            strips += island_strips
+            gates.update(island_gates)
+    ends = {net for entry in list(RES.values()) + list(CAP.values()) for net in entry[2:4]}
+    kept = gates | ends | set(PORTS) | set(NAMED)
+    return {net for net in strips if strips.count(net) == 1 and net not in kept}
+
+
 def row_width(islands):
     """Width of a row from the outer edge of one tap to the other."""
     width = 2 * (TAP_GAP + STRIP) + (len(islands) - 1) * 1.0
@@ -353,7 +395,7 @@ def mos_row(name, kind, body, islands, x0, y_base):
     plans = [island_plan(devices) for devices in islands]
     below, above = [], []
     for _, _, strips, gates in plans:
-        below += strips
+        below += [net for net in strips if net not in INNER]
         above += [g for g in gates if g]
     below = list(dict.fromkeys(below + [body]))
     below.sort(key=lambda net: net not in NEAR)
@@ -381,7 +423,9 @@ def mos_row(name, kind, body, islands, x0, y_base):
 
         # source and drain strips
         for xc, net in zip(xs, strips):
-            mcons = contacted_strip(xc, y0, y1)
+            mcons = contacted_strip(xc, y0, y1, metal=net not in INNER)
+            if net in INNER:
+                continue
             stub(xc, mcons[-1] + 0.145, track_below[net])
             reach.setdefault(("below", net), []).append(xc)
 
@@ -533,6 +577,9 @@ def capacitors(x0, y0, y_band_top, spans):
 # their tracks run towards their spines from opposite sides. The rows above
 # are raised in small steps until no two met2 tracks there come too close.
 
+INNER = inner_nets()
+
+
 def floor_plan(lift):
     """Draws the band, bank, MIMs and rows into a new cell, the rows above the
     passives raised by lift, and returns what the spines and ring need."""
@@ -619,7 +666,7 @@ def crowded(spine_x):
     return count
 
 
-for step in range(20):
+for step in range(60):
     band, band_nets, spine_x, channel, right, top = floor_plan(0.2 * step)
     if not crowded(spine_x):
         break
