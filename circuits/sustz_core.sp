@@ -49,7 +49,8 @@ xcbn   VBN   VSS             sky130_fd_pr__cap_mim_m3_1 w=43 l=43               
 * The fall of FAST pushes KP below VSS through XCKP, and XMKT returns it to VSS
 * once T has risen, so KP does not rest on a forward-biased junction.
 
-xmkp   VBP   DEAD  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ VBP kick while DEAD is high
+xmkp_1 VBP   DEAD  KPM  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ VBP kick while DEAD is high, two in series, L 20 um bin fails at ss
+xmkp_2 KPM   DEAD  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xckp   FAST  KP              sky130_fd_pr__cap_mim_m3_1 w=7  l=7                                            $ 98 fF, edge of FAST
 xmkk   KP    KP    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ diode, KP near 0.7 V on the edge, 0 at rest
 xmke   VBP   KP    VSS  VSS  sky130_fd_pr__nfet_01v8 w=1  l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ VBP kick on the edge of FAST
@@ -69,7 +70,7 @@ xrr_2  NR2   VSS   VSS       sky130_fd_pr__res_high_po w=0.35 l=80
 * threshold. T then sits at VDD and the timer draws no current.
 
 xmtc   T     VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.5  l=8 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  $ timer charge, about 50 nA at tt
-xct    T     VSS             sky130_fd_pr__cap_mim_m3_1 w=20 l=13                                           $ timer, 0.52 pF, about 9 us at tt
+xct    T     VSS             sky130_fd_pr__cap_mim_m3_1 w=10 l=19                                           $ timer, 0.38 pF and 0.1 pF of wiring
 xmtip  FAST  T     VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ inverter, skewed high
 xmtin  FAST  T     VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter
 xmby   VBND  FAST  VBN  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ RBN bypass, 1 fF of gate
@@ -92,31 +93,28 @@ xmtd   T     DEAD  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 a
 
 * ---- Supply detector -----------------------------------------------------------
 * A replica of the MF and MG stack sits under a PMOS feed on VBP. Its top
-* device runs at about 100 times the current density of MF, so the top node SD
+* devices run at about 100 times the current density of MF, so the top node SD
 * stands 0.30 to 0.35 V above the dark level, and that margin grows with
 * temperature where the dark level falls. Once VDD no longer clears SD by the
 * feed's headroom, the replica's current falls below the reference, LOW rises,
 * T is emptied and READY is pulled to VSS. CBP holds VBP one Vsg below a
 * falling VDD, so both currents last through a fast dip until LOW has risen.
-* The density sits in the top device because the mid node SE must follow a
-* fast fall, and 0.42/4 um there keeps its gate load near 30 fF.
 * The ratio of the reference to the feed sets the trip, and a larger fraction
-* raises it steeply (0.57 against 0.5 raised it by 40 mV at ff_hot). The feed
-* and the reference sit at the Vsg of the VBP diode, 46 nA and 26 nA at tt.
+* raises it steeply. Feed and reference are single-stack devices at about
+* 90 and 45 nA, so LOW still charges fast at a 0.5 V supply. XCSD ties SD to
+* VDD, so the replica follows a fast fall of VDD at once and not at the feed's
+* current into its gates and wiring.
 
-xmsf_1 SD    VBP   SF   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ feed, 46 nA at tt
-xmsf_2 SF    VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsr1  SD    SD    SM   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ replica of MF, three in series, body at VSS as in MF
-xmsr1b SM    SD    SN   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsr1c SN    SD    SE   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsf   SD    VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ feed, about 90 nA at tt
+xcsd   SD    VDD             sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                           $ 0.2 pF, SD follows a falling VDD
+xmsr1  SD    SD    SM   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ replica of MF, L of 24 um in two, body at VSS as in MF
+xmsr1b SM    SD    SE   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=8  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsr2  SE    SE    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ replica of MG
 xmsm   LOW   SE    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ mirror, 1:1
-xmsq_1 LOW   VBP   SQ1  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reference, 26 nA at tt, 0.57 of the feed
-xmsq_2 SQ1   VBP   SQ2  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsq_3 SQ2   VBP   SQ3  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsq_4 SQ3   VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsq_1 LOW   VBP   SQ1  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=4.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reference, 0.44 of the feed
+xmsq_2 SQ1   VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=4.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmtl   T     LOW   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties T, small gate keeps LOW fast
-xmrl   READY LOW   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ READY to VSS, also at a 0.5 V supply
+xmrl   READY LOW   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ READY to VSS, low Vt for a gate of 0.5 V in a 0.5 V dip
 
 * ---- Ready output --------------------------------------------------------------
 * The NMOS is four times stronger than the PMOS, so READY stays at VSS while

@@ -38,7 +38,8 @@ MOS = {
     "xmnr1":  (4,    20,   1,     4,      "VBNN",  "VBNN",  "NR1"),
     "xmnr2":  (4,    20,   1,     4,      "VBNN",  "VBNN",  "NR2"),
     "xmdn":   (4,    20,   1,     4,      "DEAD",  "VBND",  "DS"),
-    "xmkp":   (0.42, 16,   1,     0.42,   "VBP",   "DEAD",  "VSS"),
+    "xmkp1":  (0.42, 16,   1,     0.42,   "VBP",   "DEAD",  "KPM"),
+    "xmkp2":  (0.42, 16,   1,     0.42,   "KPM",   "DEAD",  "VSS"),
     "xmkk":   (0.42, 8,    1,     0.42,   "KP",    "KP",    "VSS"),
     "xmke":   (1,    0.5,  1,     1,      "VBP",   "KP",    "VSS"),
     "xmkt":   (0.42, 4,    1,     0.42,   "KP",    "T",     "VSS"),
@@ -53,22 +54,18 @@ MOS = {
     "xmjp":   (0.42, 0.5,  1,     0.42,   "VBNP",  "FAST",  "VBNN"),
     "xmjn":   (0.42, 0.5,  1,     0.42,   "VBNN",  "FAST",  "VBND"),
     "xmtl":   (0.42, 0.5,  1,     0.42,   "T",     "LOW",   "VSS"),
-    "xmrl":   (0.42, 0.5,  1,     0.42,   "READY", "LOW",   "VSS"),
+    "xmrl":   (1,    0.5,  1,     1,      "READY", "LOW",   "VSS"),
     "xmdp1":  (0.42, 10,   1,     0.42,   "DEAD",  "VBND",  "DP1"),
     "xmdp2":  (0.42, 10,   1,     0.42,   "DP1",   "VBND",  "DP2"),
     "xmdp3":  (0.42, 10,   1,     0.42,   "DP2",   "VBND",  "DP3"),
     "xmdp4":  (0.42, 10,   1,     0.42,   "DP3",   "VBND",  "VDD"),
-    "xmsf1":  (0.42, 4,    1,     0.42,   "SD",    "VBP",   "SF"),
-    "xmsf2":  (0.42, 4,    1,     0.42,   "SF",    "VBP",   "VDD"),
+    "xmsf":   (0.42, 4,    1,     0.42,   "SD",    "VBP",   "VDD"),
     "xmsr1":  (0.42, 16,   1,     0.42,   "SD",    "SD",    "SM"),
-    "xmsr1b": (0.42, 16,   1,     0.42,   "SM",    "SD",    "SN"),
-    "xmsr1c": (0.42, 16,   1,     0.42,   "SN",    "SD",    "SE"),
+    "xmsr1b": (0.42, 8,    1,     0.42,   "SM",    "SD",    "SE"),
     "xmsr2":  (0.42, 4,    1,     0.42,   "SE",    "SE",    "VSS"),
     "xmsm":   (0.42, 4,    1,     0.42,   "LOW",   "SE",    "VSS"),
-    "xmsq1":  (0.42, 3.5,  1,     0.42,   "LOW",   "VBP",   "SQ1"),
-    "xmsq2":  (0.42, 3.5,  1,     0.42,   "SQ1",   "VBP",   "SQ2"),
-    "xmsq3":  (0.42, 3.5,  1,     0.42,   "SQ2",   "VBP",   "SQ3"),
-    "xmsq4":  (0.42, 3.5,  1,     0.42,   "SQ3",   "VBP",   "VDD"),
+    "xmsq1":  (0.42, 4.5,  1,     0.42,   "LOW",   "VBP",   "SQ1"),
+    "xmsq2":  (0.42, 4.5,  1,     0.42,   "SQ1",   "VBP",   "VDD"),
 }
 
 # Resistors are cut into an even number of equal straight segments of at most
@@ -97,9 +94,10 @@ CAP = {
     "xcbp": (43,  43,  "VBP",  "VDD",  "xrbp"),
     "xcbn": (43,  43,  "VBN",  "VSS",  "xrbn"),
     "xcc":  (20,  20,  "C",    "VSS",  None),
-    "xct":  (20,  13,  "T",    "VSS",  None),
+    "xct":  (10,  19,  "T",    "VSS",  None),
     "xckp": (7,   7,   "FAST", "KP",   None),
     "xcf":  (8,   8,   "OUT",  "FB",   None),
+    "xcsd": (10,  10,  "SD",   "VDD",  None),
 }
 
 # ---- Placement ----------------------------------------------------------------
@@ -126,19 +124,20 @@ ROWS = [
     ("sink",   "column", "n", "VSS", [("VBND", "xmnb1", "VBNM"), ("KS1", "xmk1", "G")]),
     ("sink2",  "column", "n", "VSS", [("G", "xmk2", "KS2"), ("VBNM", "xmnb2", "NS1")]),
     ("replica", "column", "n", "VSS", [("NR1", "xmnr1", "VBNN", "xmnr2", "NR2")]),
-    ("timer",  "above",  "n", "VSS", [("VBP", "xmkp", "VSS"), ("KP", "xmkk", "VSS"), ("VBP", "xmke", "VSS"),
-                                      ("T", "xmtd", "VSS", "xmkt", "KP"),
-                                      ("FAST", "xmtin", "VSS", "xmrn", "READY"), ("T", "xmtl", "VSS", "xmrl", "READY"),
+    ("timer",  "above",  "n", "VSS", [("VBP", "xmkp1", "KPM", "xmkp2", "VSS"), ("KP", "xmkk", "VSS"), ("VBP", "xmke", "VSS"),
                                       ("IBIAS", "xmbp", "VBP"), ("VBN", "xmby", "VBND", "xmjn", "VBNN", "xmjp", "VBNP"),
-                                      ("DS", "xmdn", "DEAD"),
-                                      ("SE", "xmsr2", "VSS", "xmsm", "LOW"),
-                                      ("SD", "xmsr1", "SM", "xmsr1b", "SN", "xmsr1c", "SE")]),
+                                      ("DS", "xmdn", "DEAD"), ("T", "xmtd", "VSS", "xmkt", "KP"),
+                                      ("FAST", "xmtin", "VSS", "xmrn", "READY"),
+                                      ("SD", "xmsr1", "SM", "xmsr1b", "SE"),
+                                      ("SE", "xmsr2", "VSS", "xmsm", "LOW"), ("T", "xmtl", "VSS"), ("VSS", "xmrl", "READY")]),
     ("source", "above",  "p", "VDD", [["xm4", "xmss", "xmpr"], ("IBIAS", "xmpb", "VDD", "xmpn", "VBND"),
                                       ("FAST", "xmtip", "VDD"), ("VDD", "xmrp", "READY"), ("T", "xmtc", "VDD"),
-                                      ("SD", "xmsf1", "SF", "xmsf2", "VDD"),
-                                      ("LOW", "xmsq1", "SQ1", "xmsq2", "SQ2", "xmsq3", "SQ3", "xmsq4", "VDD")]),
+                                      ("SD", "xmsf", "VDD"), ("LOW", "xmsq1", "SQ1", "xmsq2", "VDD")]),
 ]
 GUARDED = {"input"}
+
+# Low-Vt devices, each an island of its own under lvtn.
+LOW_VT = {"xmrl"}
 
 # Vertical spines in the channel between the passives and the MOS rows, left
 # to right, and the tracks under the passives, bottom up. Every net with more
@@ -160,6 +159,11 @@ BAND = ["FB", "VSS", "FAST", "KP", "T", "NR1", "NR2", "DS", "NS1", "KS1", "KS2",
 # Nets whose tracks lie next to the diffusion of each row, away from the rails.
 NEAR = ["B"]
 
+# Bias nets take the tracks next to NEAR, so the switching nets of the timer
+# lie outermost. A FAST track beside VBND coupled its falling edge into CBN
+# while the bypass switch was still closing, and OUT stepped by 2 to 3 mV.
+QUIET = ["VBND", "VBN", "VBNN", "VBNP", "VBP", "IBIAS"]
+
 PORTS = ["VDD", "VSS", "IN", "FB", "OUT", "IBIAS", "READY"]
 
 # Inner nets labelled as well. The two sink units are alike, and so are the two
@@ -170,6 +174,7 @@ NAMED = ["KS1", "KS2", "VBNM", "NS1"]
 # ---- Layers -------------------------------------------------------------------
 
 NWELL = (64, 20)
+LVTN  = (125, 44)
 DIFF  = (65, 20)
 TAP   = (65, 44)
 POLY  = (66, 20)
@@ -208,6 +213,7 @@ PLATE = 0.2            # met3 around capm
 ROW_GAP = 1.6          # between the tracks of adjacent rows
 LATCHUP = 14.0         # farthest diffusion from an end tap
 DUMMY = 1.0            # longest dummy gate
+LVT_MARGIN = 0.18      # lvtn around the diffusion of a low-Vt island
 
 GRID = 0.005
 
@@ -310,10 +316,9 @@ def sequence_plan(sequence):
     interleave of devices with different drains can be drawn."""
     strips, names = list(sequence[::2]), list(sequence[1::2])
     fingers = {MOS[d][3] for d in names}
-    lengths = {MOS[d][1] for d in names}
-    if len(fingers) != 1 or len(lengths) != 1:
-        sys.exit(f"island {sequence}: devices differ in l or finger width")
-    finger, length = fingers.pop(), lengths.pop()
+    if len(fingers) != 1:
+        sys.exit(f"island {sequence}: devices differ in finger width")
+    finger = fingers.pop()
     for left, device, right in zip(strips, names, strips[1:]):
         _, _, _, _, drain, _, source = MOS[device]
         if {left, right} != {drain, source}:
@@ -324,8 +329,9 @@ def sequence_plan(sequence):
             sys.exit(f"island {sequence}: {device} needs {width * units / finger:g} fingers")
     gates = [None] + [MOS[d][5] for d in names] + [None]
     strips = [strips[0]] + strips + [strips[-1]]
-    dummy = min(length, DUMMY)
-    return finger, [dummy] + [length] * len(names) + [dummy], strips, gates
+    lengths = [MOS[d][1] for d in names]
+    lengths = [min(lengths[0], DUMMY)] + lengths + [min(lengths[-1], DUMMY)]
+    return finger, lengths, strips, gates
 
 
 def island_plan(devices):
@@ -398,9 +404,9 @@ def mos_row(name, kind, body, islands, x0, y_base):
         below += [net for net in strips if net not in INNER]
         above += [g for g in gates if g]
     below = list(dict.fromkeys(below + [body]))
-    below.sort(key=lambda net: net not in NEAR)
+    below.sort(key=lambda net: (net not in NEAR, net not in QUIET))
     above = list(dict.fromkeys(above))
-    above.sort(key=lambda net: net not in NEAR)
+    above.sort(key=lambda net: (net not in NEAR, net not in QUIET))
 
     y0 = y_base + (len(below) - 1) * PITCH + 1.08
     y_top = y0 + max(plan[0] for plan in plans)
@@ -411,7 +417,7 @@ def mos_row(name, kind, body, islands, x0, y_base):
     reach = {}
 
     x = x0
-    for finger, lengths, strips, gates in plans:
+    for devices, (finger, lengths, strips, gates) in zip(islands, plans):
         y1 = y0 + finger
         xs = [x + STRIP / 2]
         for length in lengths:
@@ -420,6 +426,8 @@ def mos_row(name, kind, body, islands, x0, y_base):
         y_licon = y1 + 0.235
         box(DIFF, x, y0, x_end, y1)
         box(implant, x - IMPLANT, y0 - IMPLANT, x_end + IMPLANT, y1 + IMPLANT)
+        if set(devices) & LOW_VT:
+            box(LVTN, x - LVT_MARGIN, y0 - LVT_MARGIN, x_end + LVT_MARGIN, y1 + LVT_MARGIN)
 
         # source and drain strips
         for xc, net in zip(xs, strips):
