@@ -27,11 +27,11 @@ cvalid valid  0      50f
 
 * ---- Core with the loop opened for AC ------------------------------------------
 
-xbias  vdd 0 ibias iclamp iinj                    sustz_bias
-xcore  vdd 0 in fb out ibias ready                sustz_core
-xclamp vdd 0 in out iclamp                        sustz_clamp
-xinj   vdd 0 in iref ten inj_en inj_on iinj       sustz_injector
-xseq   vdd 0 clk rst_n ten vdd inj_en inj_on valid sustz_sequencer
+xbias  vdd 0 ibias iclamp iinj                         sustz_bias
+xcore  vdd 0 in fb out ibias ready                     sustz_core
+xclamp vdd 0 in out iclamp                             sustz_clamp
+xinj   vdd 0 in iref ten inj_en inj_on iinj ref_ok     sustz_injector
+xseq   vdd 0 clk rst_n ten vdd vdd inj_en inj_on valid sustz_sequencer
 cwire  ibias  0      10f
 cwirec iclamp 0      10f
 cwirei iinj   0      10f

@@ -19,17 +19,17 @@ vrst   rst_s  0      {vdd}
 rrst   rst_s  rst_n  1k
 cvalid valid  0      50f
 
-xseq   vdd 0 clk rst_n ten vdd inj_en inj_on valid sustz_sequencer
+xseq   vdd 0 clk rst_n ten vdd vdd inj_en inj_on valid sustz_sequencer
 
 * ---- Dark copy -----------------------------------------------------------------
 
 cpd_d  in_d   0      1p
 iph_d  in_d   0      0
 cout_d out_d  0      200f
-xbi_d  vdd 0 ibias_d iclamp_d iinj_d             sustz_bias
-xco_d  vdd 0 in_d in_d out_d ibias_d ready_d      sustz_core
-xcl_d  vdd 0 in_d out_d iclamp_d                  sustz_clamp
-xin_d  vdd 0 in_d iref ten inj_en inj_on iinj_d   sustz_injector
+xbi_d  vdd 0 ibias_d iclamp_d iinj_d                     sustz_bias
+xco_d  vdd 0 in_d in_d out_d ibias_d ready_d             sustz_core
+xcl_d  vdd 0 in_d out_d iclamp_d                         sustz_clamp
+xin_d  vdd 0 in_d iref ten inj_en inj_on iinj_d ref_ok_d sustz_injector
 cw_d   ibias_d 0     10f
 cwc_d  iclamp_d 0    10f
 cwi_d  iinj_d 0      10f
@@ -39,10 +39,10 @@ cwi_d  iinj_d 0      10f
 cpd_l  in_l   0      1p
 iph_l  in_l   0      500n
 cout_l out_l  0      200f
-xbi_l  vdd 0 ibias_l iclamp_l iinj_l             sustz_bias
-xco_l  vdd 0 in_l in_l out_l ibias_l ready_l      sustz_core
-xcl_l  vdd 0 in_l out_l iclamp_l                  sustz_clamp
-xin_l  vdd 0 in_l iref ten inj_en inj_on iinj_l   sustz_injector
+xbi_l  vdd 0 ibias_l iclamp_l iinj_l                     sustz_bias
+xco_l  vdd 0 in_l in_l out_l ibias_l ready_l             sustz_core
+xcl_l  vdd 0 in_l out_l iclamp_l                         sustz_clamp
+xin_l  vdd 0 in_l iref ten inj_en inj_on iinj_l ref_ok_l sustz_injector
 cw_l   ibias_l 0     10f
 cwc_l  iclamp_l 0    10f
 cwi_l  iinj_l 0      10f

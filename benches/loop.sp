@@ -23,17 +23,17 @@ vrst   rst_s  0      {vdd}
 rrst   rst_s  rst_n  1k
 cvalid valid  0      50f
 
-xseq   vdd 0 clk rst_n ten vdd inj_en inj_on valid sustz_sequencer
+xseq   vdd 0 clk rst_n ten vdd vdd inj_en inj_on valid sustz_sequencer
 
 * ---- Copy with voltage injection -----------------------------------------------
 
 cpd_v  in_v   0      1p
 iph_v  in_v   0      {iphdc}
 cout_v out_v  0      200f
-xbi_v  vdd 0 ibias_v iclamp_v iinj_v             sustz_bias
-xco_v  vdd 0 in_v fb_v out_v ibias_v ready_v      sustz_core
-xcl_v  vdd 0 in_v out_v iclamp_v                  sustz_clamp
-xin_v  vdd 0 in_v iref ten inj_en inj_on iinj_v   sustz_injector
+xbi_v  vdd 0 ibias_v iclamp_v iinj_v                     sustz_bias
+xco_v  vdd 0 in_v fb_v out_v ibias_v ready_v             sustz_core
+xcl_v  vdd 0 in_v out_v iclamp_v                         sustz_clamp
+xin_v  vdd 0 in_v iref ten inj_en inj_on iinj_v ref_ok_v sustz_injector
 cw_v   ibias_v 0     10f
 cwc_v  iclamp_v 0    10f
 cwi_v  iinj_v 0      10f
@@ -44,10 +44,10 @@ vprb_v in_v   fb_v   dc 0 ac 1
 cpd_i  in_i   0      1p
 iph_i  in_i   0      {iphdc}
 cout_i out_i  0      200f
-xbi_i  vdd 0 ibias_i iclamp_i iinj_i             sustz_bias
-xco_i  vdd 0 in_i fb_i out_i ibias_i ready_i      sustz_core
-xcl_i  vdd 0 in_i out_i iclamp_i                  sustz_clamp
-xin_i  vdd 0 in_i iref ten inj_en inj_on iinj_i   sustz_injector
+xbi_i  vdd 0 ibias_i iclamp_i iinj_i                     sustz_bias
+xco_i  vdd 0 in_i fb_i out_i ibias_i ready_i             sustz_core
+xcl_i  vdd 0 in_i out_i iclamp_i                         sustz_clamp
+xin_i  vdd 0 in_i iref ten inj_en inj_on iinj_i ref_ok_i sustz_injector
 cw_i   ibias_i 0     10f
 cwc_i  iclamp_i 0    10f
 cwi_i  iinj_i 0      10f

@@ -10,11 +10,11 @@
 
 .subckt sustz_channel VDD VSS IN OUT IREF_TEST TEST_EN CLK RST_N VALID
 
-xbias  VDD VSS IBIAS ICLAMP IINJ                         sustz_bias
-xcore  VDD VSS IN IN OUT IBIAS READY                     sustz_core
-xclamp VDD VSS IN OUT ICLAMP                             sustz_clamp
-xinj   VDD VSS IN IREF_TEST TEST_EN INJ_EN INJ_ON IINJ   sustz_injector
-xseq   VDD VSS CLK RST_N TEST_EN READY INJ_EN INJ_ON VALID sustz_sequencer
+xbias  VDD VSS IBIAS ICLAMP IINJ                                  sustz_bias
+xcore  VDD VSS IN IN OUT IBIAS READY                              sustz_core
+xclamp VDD VSS IN OUT ICLAMP                                      sustz_clamp
+xinj   VDD VSS IN IREF_TEST TEST_EN INJ_EN INJ_ON IINJ REF_OK     sustz_injector
+xseq   VDD VSS CLK RST_N TEST_EN READY REF_OK INJ_EN INJ_ON VALID sustz_sequencer
 
 * ---- Estimated wire loads ------------------------------------------------------
 
@@ -22,5 +22,6 @@ cw_ibias  IBIAS  VSS 10f
 cw_iclamp ICLAMP VSS 10f
 cw_iinj   IINJ   VSS 10f
 cw_ready  READY  VSS 10f
+cw_ref_ok REF_OK VSS 10f
 
 .ends sustz_channel

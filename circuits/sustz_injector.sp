@@ -2,7 +2,7 @@
 * sustz_injector.sp    test-current mirror and steering switch
 * ------------------------------------------------------------------------------
 
-.subckt sustz_injector VDD VSS IN IREF_TEST TEST_EN INJ_EN INJ_ON IINJ
+.subckt sustz_injector VDD VSS IN IREF_TEST TEST_EN INJ_EN INJ_ON IINJ REF_OK
 
 * ---- Input buffers -------------------------------------------------------------
 XMTEP1  te_b    TEST_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ long L for leakage
@@ -68,12 +68,11 @@ XMBT    flag      bias_p  VDD      VDD sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1 ad=1
 
 * ---- Regulated input -----------------------------------------------------------
 * The pin is held at Vgs(XMAMP) whatever the tester current, so once the loop
-* holds it the cable's charge no longer sets the settling, and VALID needs no
-* second ready signal. XMAMP carries the bias and the input current of the
-* PMOS mirror, which sets the diode's gate through XMGD, so the pin sees
-* gm(XMAMP) instead of gm(XMDIODE). XMGD keeps the gate a low-impedance node,
-* because a gate pole below the loop's crossing would ring with a small pin
-* capacitance.
+* holds it the cable's charge no longer sets the settling. XMAMP carries the
+* bias and the input current of the PMOS mirror, which sets the diode's gate
+* through XMGD, so the pin sees gm(XMAMP) instead of gm(XMDIODE). XMGD keeps
+* the gate a low-impedance node, because a gate pole below the loop's crossing
+* would ring with a small pin capacitance.
 XMAMP   sense     IREF_TEST amp_s   VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58    $ weak inversion, 2.5 uA
 XMASW   amp_s     te        VSS     VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ open with test off
 XMSOFF  sense     te        VDD     VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ test off
@@ -93,6 +92,18 @@ XMFS    flag      IREF_TEST flag_s  VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 a
 XMFSW   flag_s    te        VSS     VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ own switch, no path from sense to flag
 XMFOFF  flag      te_b      VSS     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ test off
 XMPU    VDD       flag      IREF_TEST VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower, stops below VDD - Vgs
+
+* ---- Reference detector --------------------------------------------------------
+* XMRS copies XMDIODE at a quarter of its gate area, so the mirror gate keeps its
+* pole, and pulls ref_b low once the tester current passes the 0.2 uA of XMRB.
+* REF_OK joins the sequencer's clear, because READY cannot see a tester current
+* that is applied after the core has settled.
+XMRS    ref_b     gate_in   ref_s   VSS sky130_fd_pr__nfet_01v8 w=0.5 l=10 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ W/L of XMDIODE, gm/ID 6 at 0.5 uA
+XMRSW   ref_s     te        VSS     VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ open with test off
+XMRB    ref_b     bias_p    VDD     VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ as XMBD, 0.2 uA threshold, gm/ID 15
+XMROFF  ref_b     te        VDD     VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ test off
+XMRP    REF_OK    ref_b     VDD     VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long L for leakage
+XMRN    REF_OK    ref_b     VSS     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L for leakage
 
 * ---- Steering pair -------------------------------------------------------------
 XMSIN   IN        steer_in  tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMSVDD, keeps tail level

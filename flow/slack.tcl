@@ -27,10 +27,10 @@ puts [format "setup_slack_ns = %.3f" [worst_slack -max]]
 puts [format "hold_slack_ns = %.3f"  [worst_slack -min]]
 
 # ---- Waived removal check ----------------------------------------------------
-# The hold exception on RST_N, TEST_EN and READY leaves the clear with no removal
-# check. It is lifted here, after the figures, only to name the path that it
-# waives.
+# The hold exception on RST_N, TEST_EN, READY and REF_OK leaves the clear with
+# no removal check. It is lifted here, after the figures, only to name the path
+# that it waives.
 
-unset_path_exceptions -hold -from [get_ports {rst_n test_en ready}]
+unset_path_exceptions -hold -from [get_ports {rst_n test_en ready ref_ok}]
 puts "waived removal check:"
 report_checks -path_delay min -to [all_registers -async_pins] -digits 3

@@ -8,6 +8,7 @@ module sustz_sequencer (
     input  logic rst_n,
     input  logic test_en,
     input  logic ready,
+    input  logic ref_ok,
     output logic inj_en,
     output logic inj_on,
     output logic valid
@@ -24,7 +25,9 @@ module sustz_sequencer (
     // READY joins the clear, so the injector stays off until the core has
     // settled. Steps while the bias filters charge would only disturb IN, and
     // the first INJ_ON period then starts from the settled dark level.
-    always_comb clear_n = rst_n & test_en & ready;
+    // REF_OK from the injector joins it as well, because a tester current that
+    // arrives after READY would otherwise be read as steps of almost nothing.
+    always_comb clear_n = rst_n & test_en & ready & ref_ok;
 
     // Enable synchroniser
     always_ff @(posedge clk or negedge clear_n)

@@ -407,7 +407,7 @@ def blocks(tag, feedback):
 xbi{tag}  vdd 0 ibias{tag} iclamp{tag} iinj{tag}        sustz_bias
 xco{tag}  vdd 0 in{tag} {feedback} out{tag} ibias{tag} ready{tag}  sustz_core
 xcl{tag}  vdd 0 in{tag} out{tag} iclamp{tag}            sustz_clamp
-xin{tag}  vdd 0 in{tag} iref{tag} ten low low iinj{tag} sustz_injector
+xin{tag}  vdd 0 in{tag} iref{tag} ten low low iinj{tag} ref_ok{tag} sustz_injector
 cwb{tag}  ibias{tag}  0 10f
 cwc{tag}  iclamp{tag} 0 10f
 cwi{tag}  iinj{tag}   0 10f
@@ -443,9 +443,9 @@ cdrv   drv   in    1
 * ---- Input current noise ------------------------------------------------------
 * The blocks at IN other than the core, held at the dark levels through 1 GH
 * and shorted in AC through a noiseless 1 kOhm sense resistor.
-xbin   vdd 0 ibiasn iclampn iinjn           sustz_bias
-xcln   vdd 0 inn outn iclampn                sustz_clamp
-xinn   vdd 0 inn irefn ten low low iinjn     sustz_injector
+xbin   vdd 0 ibiasn iclampn iinjn                sustz_bias
+xcln   vdd 0 inn outn iclampn                    sustz_clamp
+xinn   vdd 0 inn irefn ten low low iinjn ref_okn sustz_injector
 cwbn   ibiasn  0 10f
 cwcn   iclampn 0 10f
 cwin   iinjn   0 10f

@@ -12,6 +12,7 @@ module sustz_sequencer_tb;
     logic rst_n   = 1'b0;
     logic test_en = 1'b0;
     logic ready   = 1'b0;
+    logic ref_ok  = 1'b0;
     logic inj_en, inj_on, valid;
 
     int failures = 0;
@@ -21,6 +22,7 @@ module sustz_sequencer_tb;
         .rst_n   (rst_n),
         .test_en (test_en),
         .ready   (ready),
+        .ref_ok  (ref_ok),
         .inj_en  (inj_en),
         .inj_on  (inj_on),
         .valid   (valid)
@@ -31,13 +33,13 @@ module sustz_sequencer_tb;
     // two edges later, and every output is a function of that count alone.
     int unsigned edges = 0;
 
-    always @(posedge clk or negedge rst_n or negedge test_en or negedge ready)
-        if (!rst_n || !test_en || !ready) edges = 0;
+    always @(posedge clk or negedge rst_n or negedge test_en or negedge ready or negedge ref_ok)
+        if (!rst_n || !test_en || !ready || !ref_ok) edges = 0;
         else if (edges < 1_000_000) edges = edges + 1;
 
     function automatic logic [2:0] model_outputs();
         int unsigned phase;
-        if (!rst_n || !test_en || !ready || edges < 2) return 3'b000;
+        if (!rst_n || !test_en || !ready || !ref_ok || edges < 2) return 3'b000;
         phase = edges - 2;
         return {1'b1, 1'(phase / 32 % 2), 1'(phase >= 64)};
     endfunction
@@ -64,12 +66,13 @@ module sustz_sequencer_tb;
     endtask
 
     // ---- Edge times ----------------------------------------------------------
-    realtime inj_en_rise, valid_rise, ready_rise;
+    realtime inj_en_rise, valid_rise, ready_rise, ref_ok_rise;
     realtime on_rises[$], on_falls[$];
 
     always @(posedge inj_en) inj_en_rise = $realtime;
     always @(posedge valid)  valid_rise  = $realtime;
     always @(posedge ready)  ready_rise  = $realtime;
+    always @(posedge ref_ok) ref_ok_rise = $realtime;
     always @(posedge inj_on) on_rises.push_back($realtime);
     always @(negedge inj_on) on_falls.push_back($realtime);
 
@@ -100,9 +103,10 @@ module sustz_sequencer_tb;
         rst_n = 1'b1;
         run_clocks(4);
         expect_idle("idle after reset");
-        ready = 1'b1;
+        ready  = 1'b1;
+        ref_ok = 1'b1;
         run_clocks(4);
-        expect_idle("idle with READY, test mode off");
+        expect_idle("idle with READY and REF_OK, test mode off");
 
         // Normal entry and steady toggling
         on_rises.delete();
@@ -276,6 +280,54 @@ module sustz_sequencer_tb;
         check(inj_en_rise - ready_rise > PERIOD && inj_en_rise - ready_rise < 2 * PERIOD,
               "READY with TEST_EN, INJ_EN two edges later");
         check(valid_rise - inj_en_rise == 64 * PERIOD, "READY with TEST_EN, VALID a full INJ_ON period after INJ_EN");
+
+        // REF_OK dropping after VALID, as when the tester current stops
+        run_clocks(3);
+        check(valid === 1'b1, "VALID before REF_OK drops");
+        #(HALF_PERIOD / 2) ref_ok = 1'b0;
+        #1 expect_idle("REF_OK low after VALID, no clock");
+        #(HALF_PERIOD / 2 - 1);
+        run_clocks(150);
+        expect_idle("REF_OK held low, clock running");
+
+        // REF_OK late, as with a tester current applied after READY
+        #(HALF_PERIOD / 3) ref_ok = 1'b1;
+        #(HALF_PERIOD * 2 / 3);
+        run_clocks(1);
+        check(inj_en === 1'b0, "REF_OK goes through the synchroniser");
+        run_clocks(100);
+        check(inj_en_rise - ref_ok_rise > PERIOD && inj_en_rise - ref_ok_rise < 2 * PERIOD,
+              "INJ_EN two edges after REF_OK");
+        check(valid_rise - inj_en_rise == 64 * PERIOD, "late REF_OK, VALID a full INJ_ON period after INJ_EN");
+
+        // REF_OK dropping mid-count, INJ_ON high, clock stopped
+        #(HALF_PERIOD / 2) ref_ok = 1'b0;
+        #(HALF_PERIOD / 2);
+        run_clocks(2);
+        #(HALF_PERIOD / 2) ref_ok = 1'b1;
+        #(HALF_PERIOD / 2);
+        run_clocks(40);
+        check(inj_on === 1'b1 && valid === 1'b0, "REF_OK mid-count, INJ_ON high before VALID");
+        clocking_checks = 1'b0;
+        #(HALF_PERIOD / 3) ref_ok = 1'b0;
+        #1 expect_idle("REF_OK low mid-count, no clock");
+        #1000 expect_idle("REF_OK low mid-count, 1 us later");
+        check(dut.sync === 2'b00 && dut.count === 6'd0, "REF_OK low clears the synchroniser and the counter");
+        clocking_checks = 1'b1;
+        run_clocks(20);
+        expect_idle("REF_OK held low mid-count");
+
+        // REF_OK back, the count restarts from zero
+        on_rises.delete();
+        on_falls.delete();
+        #(HALF_PERIOD / 2) ref_ok = 1'b1;
+        #(HALF_PERIOD / 2);
+        run_clocks(1);
+        check(inj_en === 1'b0, "REF_OK back, nothing before the synchroniser");
+        run_clocks(100);
+        check(on_rises.size() >= 1 && on_rises[0] - inj_en_rise == 32 * PERIOD,
+              "REF_OK back, first INJ_ON rise 32 clocks after INJ_EN");
+        check(valid_rise - inj_en_rise == 64 * PERIOD, "REF_OK back, VALID a full INJ_ON period after INJ_EN");
 
         // READY and TEST_EN falling together with the clock stopped
         clocking_checks = 1'b0;

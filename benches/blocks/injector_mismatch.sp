@@ -27,7 +27,7 @@ ibref   vbias   ibd     200n
 xbd     ibd     ibd     0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbc     iinj    ibd     0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-xinj    vdd 0 in iref te en on iinj sustz_injector
+xinj    vdd 0 in iref te en on iinj ref_ok sustz_injector
 
 .control
 set num_threads=1

@@ -37,8 +37,8 @@ xbd     ibd     ibd     0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16
 xbc     iinj    ibd     0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- Test path -----------------------------------------------------------------
-xseq    vdd 0 clk rst_n test_en vdd inj_en inj_on valid sustz_sequencer
-xinj    vdd 0 in iref test_en inj_en inj_on iinj sustz_injector
+xseq    vdd 0 clk rst_n test_en vdd ref_ok inj_en inj_on valid sustz_sequencer
+xinj    vdd 0 in iref test_en inj_en inj_on iinj ref_ok        sustz_injector
 cvalid  valid   0       50f
 
 .control
