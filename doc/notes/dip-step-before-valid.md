@@ -14,4 +14,4 @@ VALID falls with READY, and the row ready_dip asks READY to be low only from 1 u
 
 ## 3 Fix
 
-None on this branch, because the supply detector is in the core. READY, or a signal beside it in the clear, has to fall before OUT leaves its level on a 1 us supply edge at every corner.
+The supply detector of the core was made faster for the extracted core (note Supply detector too slow on the extracted core), and READY now falls within a few hundred nanoseconds of VDD leaving its range. On the extracted core with that detector, and before REF_OK was merged, test_step_dip reads -0.3254 % at ff_cold and -0.4215 % at ff_hot (`signoff sim signoff/sustz.toml teststep --corner ff_cold,ff_hot --samples 0 -j 4`, run ts_ff).

@@ -4,7 +4,7 @@
 
 IREF_TEST enters a regulated input that holds the pin at the gate-source voltage of XMAMP whatever the tester current, so the pin no longer charges to a level set by the current through a diode. XMAMP senses the pin in weak inversion and carries a fixed bias of 2 uA plus the input current of the PMOS mirror XMLD. That mirror returns four times its current into XMGD, a diode of four times the current of XMDIODE that shares its gate. The loop therefore moves the gate until XMDIODE sinks exactly the tester current, and the pin sees the transconductance of XMAMP (about 60 uS at tt) in place of that of XMDIODE (about 3 uS). XMDIODE and XMOUT are unchanged at 1:1, w = 1 um and l = 20 um, in strong inversion.
 
-The regulated input was chosen over a reference-settled signal that VALID would wait for. It needs no new sequencer port, so the RTL, its Icarus benches, the co-simulation wrapper and the SDC stay as they are, and a pin that is held at one level has no charge left to settle once the loop has acquired it.
+The regulated input removes the pin's charge from the settling, because a pin that is held at one level has nothing left to settle once the loop has acquired it. It cannot tell whether a tester current flows at all, so VALID later also gained a reference-present signal (note VALID waits for the tester reference).
 
 The devices are grouped as follows.
 
@@ -18,7 +18,7 @@ The devices are grouped as follows.
 | Bias             | XMBSW, XMBD, XMBA1 to 4   | 0.5 uA units from the bias block's 0.2 uA copy                           |
 | Test-off switches| XMDSW, XMASW, XMSOFF, XMBOFF, XMFOFF, XMGRND | close the diode on the pin and switch every branch off |
 
-The bias is a new output of sustz_bias, XMNI (XMN1 at W/2.5, w = 4 um, l = 2 um), which sinks 0.2 uA through the new port IINJ at the present core current of 0.5 uA per unit device. If the core current is cut to a half or a quarter, XMNI must grow to w = 8 um or 16 um to keep 0.2 uA. The regulated input was not run at a lower bias, and its transconductance falls about in proportion.
+The bias is a new output of sustz_bias, XMNI (XMN1 at W/2.5, w = 4 um, l = 2 um), which sinks 0.2 uA through the new port IINJ at the present core current of 0.5 uA per unit device. With the core current halved, XMNI is w = 8 um and keeps 0.2 uA. The results below were run at the earlier core current of 0.5 uA, and the teststep rows at the halved current are in the note on the reference detector.
 
 With TEST_EN low, XMBSW opens the bias copy, every branch of the input is off and XMDSW closes XMDIODE as a diode on the pin. A tester current applied before TEST_EN therefore always has a path, and the pin sits at the diode level, or below it while the current is still charging the pin.
 

@@ -12,6 +12,6 @@ READY now rises on the ramp itself, at 1.39 to 1.57 V, and VALID follows about 9
 
 ## Fix
 
-Not fixed in the core. VALID must also wait for a reference-settled signal from the injector, or the tester must apply IREF_TEST before READY can rise. The row stays unmet until then.
+VALID now also waits for REF_OK, a reference-present signal from the injector (note VALID waits for the tester reference), so the steps before the tester current are no longer read while VALID is high.
 
 The clock of this case starts 5 us into the ramp (t_clock_en), at 40 to 45 mV, where the sequencer is still held by RST_N. The solver then runs at ss_hot as at the other corners.
