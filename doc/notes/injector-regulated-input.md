@@ -18,7 +18,7 @@ The devices are grouped as follows.
 | Bias             | XMBSW, XMBD, XMBA1 to 4   | 0.5 uA units from the bias block's 0.2 uA copy                           |
 | Test-off switches| XMDSW, XMASW, XMSOFF, XMBOFF, XMFOFF, XMGRND | close the diode on the pin and switch every branch off |
 
-The bias is a new output of sustz_bias, XMNI (XMN1 at W/2.5, w = 4 um, l = 2 um), which sinks 0.2 uA through the new port IINJ at the present core current of 0.5 uA per unit device. With the core current halved, XMNI is w = 8 um and keeps 0.2 uA. The results below were run at the earlier core current of 0.5 uA, and the teststep rows at the halved current are in the note on the reference detector.
+The bias is a new output of sustz_bias, XMNI, which sinks 0.2 uA through the new port IINJ. At the earlier core current of 0.5 uA per unit device it was w = 4 um and l = 2 um (XMN1 at W/2.5). With the core current halved it is w = 8 um (0.8 of the width of XMN1) and keeps 0.2 uA. The results below were run at the earlier core current of 0.5 uA, and the teststep rows at the halved current are in the note on the reference detector.
 
 With TEST_EN low, XMBSW opens the bias copy, every branch of the input is off and XMDSW closes XMDIODE as a diode on the pin. A tester current applied before TEST_EN therefore always has a path, and the pin sits at the diode level, or below it while the current is still charging the pin.
 
