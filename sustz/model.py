@@ -337,6 +337,24 @@ PRINTED = re.compile(rf"^\s*([a-z_][\w().#]*)\s*=\s*({NUMBER})\s*$", re.IGNORECA
 FAILURES = re.compile(r"^\s*(error|.*\berror:|.*no such vector|.*singular matrix|.*timestep too small|"
                       r".*failed|.*could not|.*cannot)", re.IGNORECASE)
 
+# A failed gmin stepping is only a failure when no later stepping completes
+# the operating point.
+STEPPING_FAILED = re.compile(r"^\s*warning: (dynamic|true) gmin stepping failed\s*$", re.IGNORECASE)
+STEPPING_DONE = re.compile(r"^\s*note: (true gmin|source) stepping completed\s*$", re.IGNORECASE)
+
+
+def log_failures(output):
+    """Lines of an ngspice log that report a failure."""
+    lines = output.splitlines()
+    failures = []
+    for number, line in enumerate(lines):
+        if not FAILURES.match(line):
+            continue
+        if STEPPING_FAILED.match(line) and any(STEPPING_DONE.match(later) for later in lines[number + 1:]):
+            continue
+        failures.append(line.strip())
+    return failures
+
 
 def read_table(path, columns):
     """Columns of an ngspice wrdata file, named in its header (wr_vecnames)."""
@@ -587,7 +605,7 @@ def run_deck(folder, name, text, errors):
         raise ModelError(f"cannot start ngspice ({error.strerror})") from error
     output = result.stdout + result.stderr
     log.write_text(output)
-    failures = [line.strip() for line in output.splitlines() if FAILURES.match(line)]
+    failures = log_failures(output)
     if result.returncode != 0:
         errors.append(f"{deck.name}: ngspice exit code {result.returncode}, see {log.name}")
     elif failures:

@@ -210,6 +210,20 @@ def test_bad_log_is_refused(text, message):
         model.read_printed(text, ["v(out)", "in_transistor_pa"])
 
 
+@pytest.mark.parametrize("text, failures", [
+    ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+     "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n", []),
+    ("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n",
+     ["Warning: Dynamic gmin stepping failed"]),
+    ("Note: True gmin stepping completed\nWarning: Dynamic gmin stepping failed\n",
+     ["Warning: Dynamic gmin stepping failed"]),
+    ("Warning: Dynamic gmin stepping failed\nNote: Source stepping completed\n"
+     "doAnalyses: TRAN:  Timestep too small\n", ["doAnalyses: TRAN:  Timestep too small"]),
+])
+def test_stepping_failure_counts_only_when_nothing_completes(text, failures):
+    assert model.log_failures(text) == failures
+
+
 def test_bench_needs_signoff_environment(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert model.main([]) == 1
