@@ -50,7 +50,8 @@ output. An input clamp (sustz_clamp) supplies photocurrent above the linear
 range from VDD and holds OUT at its top, so a bright source never reads as
 dark. The bias lines VBP and VBN are RC filtered below 20 kHz. A timer in the
 core shorts both filter resistors at power-up and again after every supply
-dip, and gives READY to the sequencer once it ends. The test sequencer is
+dip below the trip of its supply detector, and gives READY to the sequencer
+once it ends. The test sequencer is
 SystemVerilog, co-simulated in ngspice through d_cosim on Icarus.
 
 The blocks of the channel are listed below.
@@ -63,8 +64,8 @@ The blocks of the channel are listed below.
      - Contents
      - View in sign-off
    * - sustz_core
-     - F, G and S stages, Rf, Cf, Rc, Cc, the bias branches and the
-       start-up timer with READY
+     - F, G and S stages, Rf, Cf, Rc, Cc, the bias branches, the
+       start-up timer and the bias and supply detectors with READY
      - drawn, C-only extraction
    * - sustz_bias
      - beta multiplier with start-up, sinks IBIAS
@@ -73,7 +74,8 @@ The blocks of the channel are listed below.
      - input clamp, output hold and early hold
      - schematic
    * - sustz_injector
-     - 1:1 NMOS mirror from IREF_TEST and the steering switches
+     - 1:1 NMOS mirror behind a regulated input on IREF_TEST, the
+       reference detector (REF_OK) and the steering switches
      - schematic
    * - sustz_sequencer
      - test sequencer, 8 MHz clock
@@ -105,7 +107,8 @@ The channel (sustz_channel) has the following ports.
      - transimpedance output, rises with light
    * - IREF_TEST
      - input
-     - 500 nA test reference from the tester, into a diode-connected NMOS
+     - 500 nA test reference from the tester, into a regulated input held
+       at 0.53 to 0.59 V
    * - TEST_EN
      - input
      - test enable, asynchronous to CLK
@@ -205,12 +208,18 @@ from the ac runs of the signoff run.
 .. image:: sustz_transimpedance.png
    :width: 640
 
-Supply power at tt, 1.8 V and 27 C with test mode off is 19.68 uW (10.9 uA),
-23 % above the 16 uW of the product's headline and within the 32 uW limit. At
-ff_hot the channel draws 29.8 uW and at ss_cold 13.7 uW (``signoff sim
-signoff/sustz.toml power --corner C``). The remaining 3.7 uW to the headline
-would have to come from the source of S and the current of G, which set the
-linear range and the bandwidth, so it was not taken (design note power-cuts).
+Supply power at tt, 1.8 V and 27 C with test mode off is 17.86 uW (9.92 uA),
+12 % above the 16 uW of the product's headline and within the 32 uW limit.
+At ff_hot the channel draws 26.93 uW and at ss_cold 12.43 uW (``signoff sim
+signoff/sustz.toml power --corner C``). The references now run at half their
+earlier current (design note lean-references). The remaining 1.9 uW (1.0 uA)
+to the headline would have to come from the signal path. The source of S
+(3.05 uA) sets the linear range, and ML and MG (2.5 uA) set the gain stage's
+transconductance, the crossover and the noise of MG. The architecture's
+sketch of a 16.3 uW point ran S at 2 uA and ML at 2.1 uA, which cut the
+linear range at ss_cold to 1.18 uA and the margin of the overload ramp fall
+to 0.4 mV on an earlier netlist, so that step was not taken (design note
+power-cuts).
 
 5 Dark level and supply rejection
 =================================
@@ -220,7 +229,7 @@ OUT. Its dark level is the operating point of the same run.
 
 .. include:: supply.rst
 
-The untrimmed output offset over mismatch is 5.1 mV (sigma) at tt, from the
+The untrimmed output offset over mismatch is 4.7 mV (sigma) at tt, from the
 dark OUT level of the 20 samples of channel_typical in the signoff run.
 
 6 Linear range and overload
@@ -266,59 +275,59 @@ at 1.62 and 1.98 V.
      - Ramp fall (mV)
    * - tt
      - 1.8
-     - 2.91
-     - 2.58
+     - 2.88
+     - 2.59
      - 1.137
-     - 1.736
-     - 599
+     - 1.732
+     - 595
      - 1.791
-     - -21.6
+     - -23.7
      - 0
    * - ss_cold
      - 1.62
      - 1.58
-     - 1.32
-     - 1.214
+     - 1.33
+     - 1.213
      - 1.578
-     - 364
+     - 365
      - 1.612
-     - -47.7
+     - -56.1
      - 0
    * - ss_hot
      - 1.62
-     - 2.09
-     - 1.80
-     - 1.079
+     - 2.08
+     - 1.81
+     - 1.080
      - 1.572
-     - 493
+     - 492
      - 1.614
-     - -30.1
+     - -32.4
      - 0
    * - ff_cold
      - 1.98
      - above 3
-     - 3.53
+     - 3.47
      - 1.165
-     - 1.887
-     - 722
-     - 1.962
-     - -13.3
+     - 1.866
+     - 701
+     - 1.961
+     - -14.9
      - 0
    * - ff_hot
      - 1.98
      - above 3
-     - 4.34
-     - 1.034
-     - 1.896
-     - 862
-     - 1.966
-     - -12.2
+     - 4.29
+     - 1.035
+     - 1.885
+     - 850
+     - 1.965
+     - -13.1
      - 0
 
 During each pulse OUT stays at or above the highest OUT that the ramp reached
-at lower currents, by 3.7 mV at least (ff_cold, row overload_monotonic), and
-it is back within 0.70 mV of dark 2 us after the 20 uA pulse (row
-overload_recovery). The clamp leaks at most 0.44 nA into IN at the top of the
+at lower currents, by 3.2 mV at least (ff_cold, row overload_monotonic), and
+it is back within 0.21 mV of dark 2 us after the 20 uA pulse (row
+overload_recovery). The clamp leaks at most 0.37 nA into IN at the top of the
 linear range (ff_hot).
 
 Above the source current of S the output stage can feed Rf only with a fixed
@@ -351,7 +360,7 @@ datasheet-runs`` of 2026-12-23.
 The noise post script of the signoff run groups the shares of the output
 noise power at 100 kHz by device, with fingers and segments of one device
 counted together. The shares at ff_hot and 70 C, where the output noise is
-87.8 nV/rtHz, are listed below.
+87.2 nV/rtHz, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -360,17 +369,17 @@ counted together. The shares at ff_hot and 70 C, where the output noise is
    * - Group
      - Share (%)
    * - Rf
-     - 44.0
+     - 44.6
    * - MF (input follower)
-     - 19.6
+     - 19.8
    * - MG (gain device)
      - 15.7
    * - Load: ML, MD, the sink and its resistors
-     - 15.3
-   * - VBN line: leg, diode, filter
-     - 2.2
+     - 14.5
    * - VBP line: bias core, VBP diode, filter
-     - 1.8
+     - 2.3
+   * - VBN line: leg, diode, filter
+     - 1.6
    * - R1
      - 1.1
    * - M4, M3, level shift, Rc, clamp, injector
@@ -382,17 +391,50 @@ noise_vbn_line at every corner.
 8 Test mode
 ===========
 
-While TEST_EN is high and READY from the core's start-up timer is high, the
-sequencer enables the injector after its synchroniser, toggles INJ_ON every 32
-clocks and raises VALID at the end of the first full INJ_ON period. Each INJ_ON
-edge steps OUT by 500 nA times the transimpedance, about 100 mV. The tester
-divides the settled steps after VALID by its IREF_TEST current. TEST_EN low,
-RST_N low or READY low clears the sequencer at once without a clock, and the
-raw TEST_EN also gates the injector, so leaving test mode never depends on
-CLK. While TEST_EN is high the injector also charges the tester pin with a
-boost current that fades out below the mirror diode's level, so the reference
-is present when VALID rises even if IREF_TEST arrives with VDD. The boost and
-its threshold draw 3.6 to 5.3 uA in test mode only.
+While TEST_EN is high, READY from the core is high and the injector reports a
+tester current (REF_OK), the sequencer enables the injector after its
+synchroniser, toggles INJ_ON every 32 clocks and raises VALID at the end of
+the first full INJ_ON period. Each INJ_ON edge steps OUT by 500 nA times the
+transimpedance, about 100 mV. The tester divides the settled steps after VALID
+by its IREF_TEST current. TEST_EN low, RST_N low, READY low or REF_OK low
+clears the sequencer at once without a clock, and the raw TEST_EN also gates
+the injector, so leaving test mode never depends on CLK.
+
+IREF_TEST enters a regulated input that holds the pin at the gate-source
+voltage of its sense device whatever the current, so the cable's charge does
+not set the settling. REF_OK rises once the mirror carries more than about
+0.2 uA, and VALID follows it by a full INJ_ON period, so a step is never read
+before the tester current flows. REF_OK tells presence, not accuracy, and a
+tester current that sags to between 0.2 uA and its nominal value is not
+caught. The regulated input and its bias draw about 4.8 uA in test mode only.
+The tester pin has the properties listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Parameter
+     - Value
+     - Unit
+   * - Pin voltage at 500 nA, five corners
+     - 0.53 to 0.59
+     - V
+   * - Compliance needed by the tester source
+     - 0.6
+     - V
+   * - Pin capacitance with every step after VALID within 10 %, five corners
+     - 100
+     - pF max
+   * - REF_OK threshold, rising (tt)
+     - about 0.2
+     - uA
+
+The pin voltage is iref_pin_v of the teststep runs at the five corners. The
+compliance and a pin capacitance of 200 pF were run on copies of the row
+decks at tt and ss_cold at the earlier bias current only (design note
+injector-regulated-input), so the datasheet states 100 pF, the row
+test_step_pin_100p. REF_OK's threshold comes from the injector check
+(``make injector-check``, design note valid-reference-present).
 
 The timing of test mode is listed below, from the teststep bench at the five
 corners of the signoff run.
@@ -411,22 +453,24 @@ corners of the signoff run.
      - 8
      - us
    * - VALID after TEST_EN rises, channel settled
-     - 8.13
+     - 8.25
      - us
    * - VALID after the start of a 2 us supply ramp, TEST_EN high throughout
-     - 25.8 to 35.4
+     - 18.1 to 27.0
      - us
    * - Error of every step after VALID in that case
-     - -1.94 to +0.55
+     - -0.47 to -0.32
      - %
 
-IREF_TEST must only be applied with VDD up, because the tester current would
-otherwise flow through the gate switch into the unpowered n-well. The test
-step error rows in section 4 cover the corners, 20 mismatch samples, a run
-from a 0 V supply ramp with TEST_EN 83 us after the ramp, and a run with
-TEST_EN and CLK running from the start of the ramp and IREF_TEST from 1 us
-after it. The exit row holds OUT within 1 mV of dark 1.5 to 2 us after TEST_EN
-falls with INJ_ON high and CLK stopped.
+With test mode off the mirror diode stays closed on the pin, so a tester
+current applied early always has a path. The test step error rows in section 4
+cover the corners, 20 mismatch samples, a run from a 0 V supply ramp with
+TEST_EN 83 us after the ramp, runs with TEST_EN and CLK from the start of a
+2 us and of a 200 us ramp with IREF_TEST from 1 us after it, a run through a
+10 us dip of VDD to 1.0 V, 100 pF on the pin, and IREF_TEST applied 20 us
+before TEST_EN. On the 200 us ramp VALID rises about 9 us after the tester
+current starts. The exit row holds OUT within 1 mV of dark 1.5 to 2 us after
+TEST_EN falls with INJ_ON high and CLK stopped.
 
 The test-mode waveform at tt is shown below, plotted by doc/plots.py from
 teststep.txt of the signoff run. The bench steps its own photocurrent source
@@ -441,46 +485,102 @@ by 500 nA first, then TEST_EN rises at 4 us and falls at 25 us.
 The bias starts from a 0 V supply ramp of 2 us and of 1 ms at every corner
 (row startup in section 4). The dark level of OUT follows VBN and VBP behind
 their filters, so switches across both filter resistors are held closed by a
-timer until the bias has settled, and READY rises when the timer ends. After
-a 2 us ramp OUT is within 1 mV of its dark level after 17.2 us at worst
-(ss_cold, stretch row startup_settle), and after a 1 ms ramp it has settled by
-the end of the ramp at every corner. The channel can therefore be used 20 us
-after VDD reaches its operating level.
+timer until the bias has settled, and READY rises when the timer ends. The
+timer is held empty while a bias detector on VBND sees the bias dead and while
+a supply detector sees VDD too low for the channel. The supply detector
+compares a replica of the MF and MG stack with a reference current. Below its
+trip it empties the timer, which re-arms the bypass, and drives READY to VSS.
+The supply at which READY rises for good on a slow ramp with CLK low is
+1.33 to 1.59 V over the five corners, so READY is high over the whole supply
+range.
 
-A dip of VDD re-arms the timer. When VDD falls to 0.5 V for 10 us and
-returns, the rising edge of the timer's inverter empties the timer capacitor,
-so both filters are bypassed again, and OUT is within 1 mV of dark 2.0 to
-7.1 us after VDD returns (own row startup_dip, 20 us max). READY follows VDD
-while VDD is below about 1.5 V and falls once the timer restarts. The
-sequencer clears its count while READY is low, so this short high cannot
-raise VALID (design note ready-low-supply).
+The settling of OUT after power-up, taken from the startup bench of the
+signoff run as the time after the end of the ramp at which OUT stays within
+1 mV of its dark level, is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Ramp
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 2 us (us)
+     - 9.9
+     - 15.5
+     - 14.2
+     - 7.9
+     - 7.8
+   * - 200 us (us)
+     - 0
+     - 11.7
+     - 17.8
+     - 7.8
+     - 8.6
+   * - 1 ms (us)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - READY rise, 200 us ramp (V)
+     - 1.515
+     - 1.595
+     - 1.506
+     - 1.449
+     - 1.404
+   * - READY rise, 1 ms ramp (V)
+     - 1.432
+     - 1.521
+     - 1.413
+     - 1.430
+     - 1.330
+
+On a 200 us ramp READY rises near the top of the ramp at the slow corners,
+and OUT settles up to 17.8 us after the ramp ends. The channel can therefore
+be used 20 us after VDD reaches its operating level on any of these ramps.
+
+A dip of VDD below the trip, of any depth, drives READY to VSS and re-arms the
+bypass. For 10 us dips to 0.5, 0.8, 1.0 and 1.2 V with 1 us edges, OUT is
+within 1 mV of its dark level 5.6 to 19.5 us after VDD returns (own row
+startup_dip, 20 us max, worst ss_hot at 0.5 V), and READY stays below 5 mV
+from 1 us after VDD reaches the dip level (own row ready_dip). The sequencer
+clears its count while READY is low, so VALID falls with it.
 
 10 Layout
 =========
 
 sustz_core is drawn by the gdstk script layout/sustz_core.py and measures
-366.6 by 108.0 um (39,595 um2). Most of that area is the res_high_po of the two
-bias filters (5.6 and 3.7 MOhm), with the MIM capacitors placed over the
-resistor bank. ``signoff run signoff/sustz_core.toml`` of 2026-12-23 holds it
-to zero DRC errors in Magic and KLayout, an LVS match in netgen, and a
-transimpedance at 10 kHz of 173.6 to 232.8 kOhm on the extracted core alone.
+232.9 by 110.2 um (25,671 um2, ``make layout``). Each bias filter resistor is
+50 segments of 43 um under its own 43 by 43 um MIM, and the MOS rows lie above
+the resistor bank. ``signoff run signoff/sustz_core.toml`` of 2026-12-23 holds
+it to zero DRC errors in Magic and KLayout, an LVS match in netgen, and a
+transimpedance at 10 kHz of 173.8 to 233.0 kOhm on the extracted core alone.
 
 Devices are placed in rows by function. Devices that share a diffusion island
 are placed in common-centroid order of their units, or written out strip by
 strip where a device has an odd finger count or shares no strip with its
-neighbour, and a shorted dummy gate closes each end of an island. The load
-row (ML, MD and M3, interleaved) sits in its own n-well at Y, the output
-follower MS in its own n-well at OUT, and the input row is ringed by a guard.
-The sink units and the VBN diode units lie in one row on the load row, the
-diode units either side of the sink pair, each unit with its own
-degeneration resistor, so that G stays short. Every resistor is a group of
-equal straight res_high_po segments with a dummy at each end, and Rf is ten
-segments of 42.5 um. The MIM capacitors are placed on met3 and met4, with the
-timer capacitors beside the channel. The schematic carries every device with
-the fingers of this drawing.
+neighbour, and a shorted dummy gate closes each end of an island. A strip
+inside a series stack that no other device uses takes no metal. The load row
+(ML, MD and M3, interleaved) sits in its own n-well at Y, the output follower
+MS in its own n-well at OUT, and the input row is ringed by a guard. The sink
+units and the VBN diode units lie in two rows on the load row, the diode units
+on one diagonal and the sink units on the other, each unit with its own
+degeneration resistor, so that G stays short. The degeneration nodes KS1 and
+KS2 and the VBN diode nodes VBNM and NS1 carry labels, so the noise shares
+find them by name. Every resistor is a group of equal straight res_high_po
+segments with a dummy at each end, and Rf is ten segments of 42.5 um. The
+MIM capacitors are placed on met3 and met4 over the bank. In each row the bias
+nets take the tracks next to the diffusion and the timer's switching nets the
+outer ones. READY's pull-down is the one low-Vt device, under its own lvtn.
+The schematic carries every device with the fingers of this drawing.
 
 The extracted wiring capacitance of the nodes that the loop feels most is
-listed below, summed over the capacitors of the extracted netlist.
+listed below, summed over the capacitors of the extracted netlist of that
+run.
 
 .. list-table::
    :header-rows: 1
@@ -489,19 +589,19 @@ listed below, summed over the capacitors of the extracted netlist.
    * - Net
      - Wiring (fF)
    * - B
-     - 26.2
+     - 28.7
    * - G
-     - 16.8
+     - 20.7
    * - Y
      - 49.7
    * - OUT
-     - 73.8
+     - 63.3
    * - IN
      - 9.0
    * - FB
-     - 30.0
+     - 17.2
    * - READY
-     - 23.5
+     - 28.2
 
 The layout is shown below, drawn by layout/png.py from the GDS that
 ``make layout`` writes.
@@ -565,7 +665,7 @@ transistors in the design note model-settling:
 The sequencer is taken through the stock OpenROAD flow on sky130hd by
 flow/run.sh (flow bench of the signoff run), with an 8 MHz clock, a 5 %
 derate and the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty.
-RST_N, TEST_EN and READY are bounded to the clear pins by a 5 ns maximum
+RST_N, TEST_EN, READY and REF_OK are bounded to the clear pins by a 5 ns maximum
 delay and their hold check is waived, because they are asynchronous to CLK. The results
 are listed below.
 
@@ -580,10 +680,10 @@ are listed below.
      - 0
      - 0 max
    * - Worst slack, slow corner
-     - 0.631 ns
+     - 0.625 ns
      - 0 min
    * - Worst slack, fast corner
-     - 0.158 ns
+     - 0.156 ns
      - 0 min
 
 Hold sets the worst slack at both corners. The self-checking bench and the

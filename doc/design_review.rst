@@ -393,7 +393,79 @@ of its drawing.
        and VBP share 1.79 against 2.28 % at ff_hot, dark level within
        2.4 mV. Design note fingers-as-drawn.
 
-5 Crossings
+5 Findings on the status outputs, power and area
+================================================
+
+Two further reviews read the status outputs at the events that a system and a
+tester meet, and the budget of the references and the area of the drawing.
+``signoff run`` below is the run of 2026-12-23 at the state of this table, in
+which sustz_core is the C-only extraction of its drawing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 28 36
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - DR32
+     - A dip of VDD that stayed above about 0.7 V left T at the dip level,
+       so the bypass never re-armed and OUT stayed 30 to 50 mV off its dark
+       level for 33 to 88 us while READY stayed high. On a 1 ms ramp READY
+       rose at 1.15 V at tt. KICK rested 0.15 to 0.46 V below VSS.
+     - high
+     - A supply detector in the core compares a replica of the MF and MG
+       stack, fed from VBP, with a reference current. While VDD no longer
+       clears the replica, LOW empties T and pulls READY to VSS through a
+       low-Vt device, and 0.2 pF from SD to VDD lets the replica follow a
+       fast fall. The chain on VBND holds T while the bias is dead. The KICK
+       re-arm is removed, and XMKT returns KP to VSS once T is up.
+     - Own rows in ``signoff run`` at the five corners: startup_dip at 0.5,
+       0.8, 1.0 and 1.2 V, 5.61 to 19.46 us (worst ss_hot, 0.5 V);
+       ready_dip at most 4.2 mV; ready_ramp 1.330 to 1.595 V (worst ss_cold,
+       200 us); test_step_ramp_en -0.35 to -0.70 % and test_step_dip -0.42
+       to +3.24 % (worst ss_hot). Design notes ready-supply-detector,
+       ready-detector-extracted, dip-step-before-valid and
+       test-step-slow-ramp.
+   * - DR33
+     - With 100 pF on IREF_TEST every step after VALID read 9 to 15 % low,
+       because the pin settled into the mirror diode after VALID had risen.
+       On a slow ramp VALID could rise before the tester current was applied.
+     - medium
+     - IREF_TEST enters a regulated input that holds the pin at the Vgs of
+       XMAMP whatever the current, and a reference detector in the injector
+       gives REF_OK, which joins the sequencer's clear beside READY.
+     - Own rows in ``signoff run`` at the five corners: test_step_pin_100p
+       -0.31 to -0.47 %, test_step_iref_lead -0.22 to -0.40 % and
+       test_step_powerup_en -0.32 to -0.47 %. The pin sits at 0.53 to
+       0.59 V and needs 0.6 V of compliance. Design notes
+       injector-regulated-input and valid-reference-present.
+   * - DR34
+     - A quarter of the supply current made references, and the channel
+       drew 19.7 uW at tt.
+     - medium
+     - The bias core, the VBP diode and the VBN leg run at half their
+       current, with M4 at 16:1 against the VBP diode. The early hold has 24
+       output units.
+     - ``power`` in ``signoff run``: 17.86 uW at tt. Noise 0.419 to 0.483 pA/rtHz at 70 C, and
+       noise_vbp_line and noise_vbn_line at most 2.30 and 1.59 %.
+       startup_settle 7.75 to 15.55 us. Design notes lean-references and
+       powerup-lean-filters.
+   * - DR35
+     - The drawn core covered 39,595 um2, most of it the two filter
+       resistors of 5.6 and 3.7 MOhm.
+     - medium
+     - Each filter is 2.14 MOhm (50 segments of 43 um) with 3.72 pF, its
+       43 by 43 um MIM drawn over its own segments. The detector chains
+       moved into the column, and inner strips of a series stack take no
+       track.
+     - ``make layout``: 232.9 by 110.2 um (25,671 um2).
+       ``signoff run signoff/sustz_core.toml``: DRC and LVS clean. Design
+       note core-layout-area.
+
+6 Crossings
 ===========
 
 The crossings of ``make crossings`` are listed below. M4, MSS, the sink and MG
@@ -544,7 +616,7 @@ The test-step error at the crossings lies between -0.39 and +0.40 %, and the
 test-exit residual within 0.15 mV. Every crossing meets the own rows of the
 overload bench.
 
-6 Mismatch
+7 Mismatch
 ==========
 
 Over the 20 fixed-seed samples of channel_typical at tt (``signoff run`` of
