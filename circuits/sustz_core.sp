@@ -46,11 +46,13 @@ xcbn   VBN   VSS             sky130_fd_pr__cap_mim_m3_1 w=43 l=43               
 * level, because its junctions clamp it below VSS during the dip. The rising
 * edge of FAST therefore also pulls VBP down for about 1 us. An undershoot is
 * harmless, because the VBP diode then recovers at many times its current.
-* The fall of FAST pushes KP below VSS through XCKP, and XMKT returns it to VSS
-* once T has risen, so KP does not rest on a forward-biased junction.
+* The fall of FAST pushes KP below VSS through XCKP, and the fall of DEAD pushes
+* KPM below VSS through the gates of the kick. XMKT and XMKQ return both to VSS
+* once T has risen, so neither rests on a forward-biased junction.
 
 xmkp_1 VBP   DEAD  KPM  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ VBP kick while DEAD is high, two in series, L 20 um bin fails at ss
 xmkp_2 KPM   DEAD  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmkq   KPM   T     VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ returns KPM to VSS once T is up, after the fall of DEAD pushed it below
 xckp   FAST  KP              sky130_fd_pr__cap_mim_m3_1 w=7  l=7                                            $ 98 fF, edge of FAST
 xmkk   KP    KP    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ diode, KP near 0.7 V on the edge, 0 at rest
 xmke   VBP   KP    VSS  VSS  sky130_fd_pr__nfet_01v8 w=1  l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ VBP kick on the edge of FAST
@@ -106,7 +108,7 @@ xmtd   T     DEAD  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 a
 * current into its gates and wiring.
 
 xmsf   SD    VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ feed, about 90 nA at tt
-xcsd   SD    VDD             sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                           $ 0.2 pF, SD follows a falling VDD
+xcsd   SD    VDD             sky130_fd_pr__cap_mim_m3_1 w=5  l=20                                           $ 0.2 pF, SD follows a falling VDD
 xmsr1  SD    SD    SM   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ replica of MF, L of 24 um in two, body at VSS as in MF
 xmsr1b SM    SD    SE   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=8  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsr2  SE    SE    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ replica of MG

@@ -40,6 +40,7 @@ MOS = {
     "xmdn":   (4,    20,   1,     4,      "DEAD",  "VBND",  "DS"),
     "xmkp1":  (0.42, 16,   1,     0.42,   "VBP",   "DEAD",  "KPM"),
     "xmkp2":  (0.42, 16,   1,     0.42,   "KPM",   "DEAD",  "VSS"),
+    "xmkq":   (0.42, 4,    1,     0.42,   "KPM",   "T",     "VSS"),
     "xmkk":   (0.42, 8,    1,     0.42,   "KP",    "KP",    "VSS"),
     "xmke":   (1,    0.5,  1,     1,      "VBP",   "KP",    "VSS"),
     "xmkt":   (0.42, 4,    1,     0.42,   "KP",    "T",     "VSS"),
@@ -97,7 +98,7 @@ CAP = {
     "xct":  (10,  19,  "T",    "VSS",  None),
     "xckp": (7,   7,   "FAST", "KP",   None),
     "xcf":  (8,   8,   "OUT",  "FB",   None),
-    "xcsd": (10,  10,  "SD",   "VDD",  None),
+    "xcsd": (5,   20,  "SD",   "VDD",  None),
 }
 
 # ---- Placement ----------------------------------------------------------------
@@ -124,12 +125,13 @@ ROWS = [
     ("sink",   "column", "n", "VSS", [("VBND", "xmnb1", "VBNM"), ("KS1", "xmk1", "G")]),
     ("sink2",  "column", "n", "VSS", [("G", "xmk2", "KS2"), ("VBNM", "xmnb2", "NS1")]),
     ("replica", "column", "n", "VSS", [("NR1", "xmnr1", "VBNN", "xmnr2", "NR2")]),
-    ("timer",  "above",  "n", "VSS", [("VBP", "xmkp1", "KPM", "xmkp2", "VSS"), ("KP", "xmkk", "VSS"), ("VBP", "xmke", "VSS"),
-                                      ("IBIAS", "xmbp", "VBP"), ("VBN", "xmby", "VBND", "xmjn", "VBNN", "xmjp", "VBNP"),
-                                      ("DS", "xmdn", "DEAD"), ("T", "xmtd", "VSS", "xmkt", "KP"),
-                                      ("FAST", "xmtin", "VSS", "xmrn", "READY"),
+    ("timer",  "above",  "n", "VSS", [("VBP", "xmkp1", "KPM", "xmkp2", "VSS", "xmkk", "KP", "xmkt", "VSS", "xmtd", "T"),
+                                      ("VBP", "xmke", "VSS"), ("IBIAS", "xmbp", "VBP"),
+                                      ("VBN", "xmby", "VBND", "xmjn", "VBNN", "xmjp", "VBNP"),
+                                      ("DS", "xmdn", "DEAD"), ("FAST", "xmtin", "VSS", "xmrn", "READY"),
                                       ("SD", "xmsr1", "SM", "xmsr1b", "SE"),
-                                      ("SE", "xmsr2", "VSS", "xmsm", "LOW"), ("T", "xmtl", "VSS"), ("VSS", "xmrl", "READY")]),
+                                      ("SE", "xmsr2", "VSS", "xmsm", "LOW"), ("T", "xmtl", "VSS", "xmkq", "KPM"),
+                                      ("VSS", "xmrl", "READY")]),
     ("source", "above",  "p", "VDD", [["xm4", "xmss", "xmpr"], ("IBIAS", "xmpb", "VDD", "xmpn", "VBND"),
                                       ("FAST", "xmtip", "VDD"), ("VDD", "xmrp", "READY"), ("T", "xmtc", "VDD"),
                                       ("SD", "xmsf", "VDD"), ("LOW", "xmsq1", "SQ1", "xmsq2", "VDD")]),
@@ -683,12 +685,18 @@ else:
 
 # ---- Spines -------------------------------------------------------------------
 
+# Two tracks of one net that reach its spine within a track width of each
+# other overlap in met2 there, and share the first one's via2.
 reach = {}
 for net, y, x0, x1 in tracks:
     if net in spine_x:
         x = spine_x[net]
         x0, x1 = min(x0, x - 0.3), max(x1, x + 0.3)
-        via2(x, y)
+        near = [y2 for y2 in reach.get(net, []) if abs(y2 - y) < 0.4]
+        if near and abs(near[0] - y) >= TRACK:
+            sys.exit(f"net {net}: two tracks {abs(near[0] - y):.2f} um apart at its spine")
+        if not near:
+            via2(x, y)
         reach.setdefault(net, []).append(y)
     box(MET2, x0, y - TRACK / 2, x1, y + TRACK / 2)
 for net, ys in reach.items():
