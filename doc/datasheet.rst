@@ -243,7 +243,7 @@ photocurrent, so the OUT pole falls into the loop's crossover before the
 transfer bends. The stated linear range is therefore 1.2 uA at every corner,
 the lesser of 1 % compression and the photocurrent at which the loop keeps
 50 deg of phase margin and 1 dB of peaking. At 1.2 uA of DC photocurrent the
-loop keeps 62.4 deg and 0.68 dB at worst (rows phase_margin_linear_top and
+loop keeps 63.5 deg and 0.58 dB at worst (rows phase_margin_linear_top and
 peaking_linear_top in section 4). At ss_cold the loop gain falls steeply above
 1.2 uA, so the stated range lies below the compression point of that corner
 (design note linear-top-loop-margins).

@@ -19,9 +19,9 @@ IREF_TEST, TEST_EN                  [BIAS] beta multiplier + start-up -> IBIAS
 CLK, RST_N, TEST_EN -> [SEQ] -> INJ_EN, INJ_ON, VALID
 ```
 
-The gain stage G has a self-bootstrapped PMOS load: a follower holds the load's source one Vsg above B, so the load mirrors a diode at a fixed Vsd. The load mirror runs at N = 2.5, and its sink is long and degenerated, so the gain stage draws 2.5 uA through MG with 1 uA in the diode. An input clamp (sustz_clamp) supplies photocurrent above the linear range from VDD and holds OUT at its top, so a bright source never reads as dark. The bias lines VBP and VBN are RC filtered below 20 kHz, and a timer in the core shorts both filter resistors at power-up and again after every supply dip. The same timer gives READY, which the sequencer waits for before it counts towards VALID. Each block is one subcircuit under circuits/. The sequencer is SystemVerilog (rtl/), co-simulated in ngspice through d_cosim on Icarus.
+The gain stage G has a self-bootstrapped PMOS load: a follower holds the load's source one Vsg above B, so the load mirrors a diode at a fixed Vsd. The load mirror runs at N = 2.5, and its sink is long and degenerated, so the gain stage draws 2.5 uA through MG with 1 uA in the diode. An input clamp (sustz_clamp) supplies photocurrent above the linear range from VDD and holds OUT at its top, so a bright source never reads as dark. The bias lines VBP and VBN are RC filtered below 20 kHz, and a timer in the core shorts both filter resistors at power-up and again after every supply dip. A supply detector (a replica of the input stack against a reference current) and a bias detector hold the timer empty and READY at VSS while VDD is too low for the channel or the bias is dead, so READY and the bypass follow the supply whatever the depth of a dip or the speed of a ramp. The tester reference enters a regulated input that holds IREF_TEST at one voltage, and the injector reports a tester current as REF_OK. The sequencer waits for READY and REF_OK before it counts towards VALID. Each block is one subcircuit under circuits/. The sequencer is SystemVerilog (rtl/), co-simulated in ngspice through d_cosim on Icarus.
 
-The amplifier core (sustz_core: the three stages, Rf, Cf, Rc, Cc, the bias branches and the start-up timer) is drawn by the gdstk script layout/sustz_core.py, which writes build/gds/sustz_core.gds. Every schematic device of the core carries the fingers of its drawing. The bias, clamp, injector and sequencer stay schematics. The Python model (sustz/model.py) takes its parameters from block decks at each corner and carries the transimpedance, noise, offset, large-signal limits and long pulse-train records. The sequencer goes through the stock OpenROAD flow on sky130hd by flow/run.sh.
+The amplifier core (sustz_core: the three stages, Rf, Cf, Rc, Cc, the bias branches, the start-up timer and its detectors) is drawn by the gdstk script layout/sustz_core.py, which writes build/gds/sustz_core.gds. Every schematic device of the core carries the fingers of its drawing. The bias, clamp, injector and sequencer stay schematics. The Python model (sustz/model.py) takes its parameters from block decks at each corner and carries the transimpedance, noise, offset, large-signal limits and long pulse-train records. The sequencer goes through the stock OpenROAD flow on sky130hd by flow/run.sh.
 
 ## 2 Results
 
