@@ -456,10 +456,10 @@ corners of the signoff run.
      - 8.25
      - us
    * - VALID after the start of a 2 us supply ramp, TEST_EN high throughout
-     - 18.1 to 27.0
+     - 18.5 to 27.5
      - us
    * - Error of every step after VALID in that case
-     - -0.47 to -0.32
+     - -0.48 to -0.32
      - %
 
 With test mode off the mirror diode stays closed on the pin, so a tester
@@ -491,7 +491,7 @@ a supply detector sees VDD too low for the channel. The supply detector
 compares a replica of the MF and MG stack with a reference current. Below its
 trip it empties the timer, which re-arms the bypass, and drives READY to VSS.
 The supply at which READY rises for good on a slow ramp with CLK low is
-1.33 to 1.59 V over the five corners, so READY is high over the whole supply
+1.33 to 1.60 V over the five corners, so READY is high over the whole supply
 range.
 
 The settling of OUT after power-up, taken from the startup bench of the
@@ -509,17 +509,17 @@ signoff run as the time after the end of the ramp at which OUT stays within
      - ff_cold
      - ff_hot
    * - 2 us (us)
-     - 9.9
-     - 15.5
-     - 14.2
-     - 7.9
-     - 7.8
+     - 10.3
+     - 18.8
+     - 16.3
+     - 8.3
+     - 8.1
    * - 200 us (us)
      - 0
-     - 11.7
-     - 17.8
-     - 7.8
-     - 8.6
+     - 11.0
+     - 18.0
+     - 7.4
+     - 8.2
    * - 1 ms (us)
      - 0
      - 0
@@ -527,25 +527,25 @@ signoff run as the time after the end of the ramp at which OUT stays within
      - 0
      - 0
    * - READY rise, 200 us ramp (V)
-     - 1.515
-     - 1.595
-     - 1.506
-     - 1.449
-     - 1.404
+     - 1.519
+     - 1.598
+     - 1.511
+     - 1.453
+     - 1.408
    * - READY rise, 1 ms ramp (V)
-     - 1.432
-     - 1.521
-     - 1.413
-     - 1.430
-     - 1.330
+     - 1.433
+     - 1.522
+     - 1.414
+     - 1.431
+     - 1.331
 
 On a 200 us ramp READY rises near the top of the ramp at the slow corners,
-and OUT settles up to 17.8 us after the ramp ends. The channel can therefore
+and OUT settles up to 18.0 us after the ramp ends. The channel can therefore
 be used 20 us after VDD reaches its operating level on any of these ramps.
 
 A dip of VDD below the trip, of any depth, drives READY to VSS and re-arms the
 bypass. For 10 us dips to 0.5, 0.8, 1.0 and 1.2 V with 1 us edges, OUT is
-within 1 mV of its dark level 5.6 to 19.5 us after VDD returns (own row
+within 1 mV of its dark level 5.8 to 14.7 us after VDD returns (own row
 startup_dip, 20 us max, worst ss_hot at 0.5 V), and READY stays below 5 mV
 from 1 us after VDD reaches the dip level (own row ready_dip). The sequencer
 clears its count while READY is low, so VALID falls with it.
@@ -554,7 +554,7 @@ clears its count while READY is low, so VALID falls with it.
 =========
 
 sustz_core is drawn by the gdstk script layout/sustz_core.py and measures
-232.9 by 110.2 um (25,671 um2, ``make layout``). Each bias filter resistor is
+228.3 by 111.6 um (25,482 um2, ``make layout``). Each bias filter resistor is
 50 segments of 43 um under its own 43 by 43 um MIM, and the MOS rows lie above
 the resistor bank. ``signoff run signoff/sustz_core.toml`` of 2026-12-23 holds
 it to zero DRC errors in Magic and KLayout, an LVS match in netgen, and a
@@ -646,15 +646,15 @@ dark OUT level over 20 fixed-seed mismatch samples of the block decks at tt,
 The model holds within the following limits, which are compared with the
 transistors in the design note model-settling:
 
-- The step settles to 1 % in 405 ns at tt and 468 ns at ss_hot on the model.
+- The step settles to 1 % in 351 ns at tt and 387 ns at ss_hot on the model.
   On the earlier core the model settled 30 to 35 % sooner than the channel
   bench, because the pole at G and the OUT pole are not carried; that
   comparison was not repeated on this core.
 - The loop gain is scaled by (I_S - Iph)/I_S with the poles kept in place, so
   the large-signal transfer is pessimistic where the follower keeps its gain
-  at low current. At ff_cold and 1.98 V the model gives 2.3 % compression at
-  3 uA, where the transistors' sweep of the same bench gives 0.04 %. At
-  1.62 V, where the stretch rows are judged, the two lie within 3.9 points of
+  at low current. At ff_cold and 1.98 V the model gives 2.9 % compression at
+  3 uA, where the transistors' sweep of the same bench gives 0.05 %. At
+  1.62 V, where the stretch rows are judged, the two lie within 3.8 points of
   each other (section 13).
 - The small fall of OUT on a slow ramp into overload (section 6) is not
   modelled.
@@ -707,8 +707,14 @@ gave 27.9 % and 476 mV, ten MSS units as well gave 23.6 % and 505 mV, and a
 77 mV and the sink out of saturation in the dark, which breaks the headroom of
 every binding row (design notes stretch-isolated-input-well,
 stretch-output-source and stretch-input-offset). On the transistors the 1 %
-compression point at 1.62 V is 1.58 uA at ss_cold and 2.09 uA at ss_hot
+compression point at 1.62 V is 1.58 uA at ss_cold and 2.08 uA at ss_hot
 (iphsweep on the schematic).
 
 The bias, clamp and injector are not drawn yet, so the channel simulates them
 as schematics. They stand in the open items with the two stretch rows.
+
+The row test_step_ramp_en runs CLK from 5 us into the 200 us supply ramp, at a
+supply of 40 to 45 mV, not from its very start. With the clock from 0 the
+solver took minutes per simulated microsecond at ss_hot while clock edges met
+a supply of a few millivolts, and RST_N holds the sequencer there in any case
+(design note test-step-slow-ramp). This stands in the open items as well.

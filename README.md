@@ -29,52 +29,58 @@ The following figures come from `signoff run signoff/sustz.toml` of 2026-12-23 a
 
 | Row                                     | Limit        | Worst          | Where              |
 |-----------------------------------------|--------------|----------------|--------------------|
-| Step transimpedance, tt, 20 samples     | 180 to 220 k | 202.9 k        | tt sample 14       |
+| Step transimpedance, tt, 20 samples     | 180 to 220 k | 204.1 k        | tt sample 6        |
 | Step transimpedance, corners            | 150 to 250 k | 233.1 k        | ss_hot             |
-| Transimpedance at 10 kHz                | 150 to 250 k | 232.9 k        | ss_hot             |
-| Bandwidth                               | 2 MHz min    | 3.00 MHz       | ss_hot             |
-| Peaking                                 | 1 dB max     | 0.55 dB        | ff_hot             |
-| Phase margin                            | 50 deg min   | 66.3 deg       | ff_hot             |
-| Phase margin at 1.2 uA of DC light      | 50 deg min   | 62.4 deg       | ff_hot             |
-| Peaking at 1.2 uA of DC light           | 1 dB max     | 0.68 dB        | ff_hot             |
-| Noise at 100 kHz, 70 C                  | 0.6 pA/rtHz  | 0.486          | ff, 1.98 V         |
-| Noise share of the VBP and VBN lines    | 5 % max each | 1.79 %, 2.17 % | ff, 1.98 V         |
-| Supply power, tt                        | 32 uW max    | 19.68 uW       | tt                 |
-| Bias start-up current                   | 100 nA min   | 400 nA         | ss_cold, 2 us ramp |
-| Settled at OUT after power-up (stretch) | 20 us max    | 17.2 us        | ss_cold            |
-| Settled at OUT after a dip to 0.5 V     | 20 us max    | 7.1 us         | ss_cold            |
-| Test-step error, corners                | 10 % max     | +0.43 %        | ff_cold            |
-| Test-step error, 20 samples             | 10 % max     | +1.55 %        | tt sample 16       |
-| Test-step error after power-up          | 10 % max     | -1.16 %        | ss_hot             |
-| Test steps, TEST_EN high from power-up  | 10 % max     | -1.94 %        | ss_hot             |
-| Overload, OUT above the lower ramp      | 0 mV min     | 3.73 mV        | ff_cold            |
-| Overload recovery after 2 us            | 5 mV max     | 0.70 mV        | ff_hot             |
+| Transimpedance at 10 kHz                | 150 to 250 k | 233.0 k        | ss_hot             |
+| Bandwidth                               | 2 MHz min    | 3.28 MHz       | ss_hot             |
+| Peaking                                 | 1 dB max     | 0.46 dB        | ff_hot             |
+| Phase margin                            | 50 deg min   | 65.4 deg       | ff_hot             |
+| Phase margin at 1.2 uA of DC light      | 50 deg min   | 63.6 deg       | ff_hot             |
+| Peaking at 1.2 uA of DC light           | 1 dB max     | 0.58 dB        | ff_hot             |
+| Noise at 100 kHz, 70 C                  | 0.6 pA/rtHz  | 0.483          | ff, 1.98 V         |
+| Noise share of the VBP and VBN lines    | 5 % max each | 2.30 %, 1.59 % | ff, 1.98 V         |
+| Supply power, tt                        | 32 uW max    | 17.86 uW       | tt                 |
+| Bias start-up current                   | 100 nA min   | 196 nA         | ss_cold, 2 us ramp |
+| Settled at OUT after power-up (stretch) | 20 us max    | 18.8 us        | ss_cold            |
+| Settled at OUT after dips to 0.5 to 1.2 V | 20 us max  | 14.7 us        | ss_hot, 0.5 V      |
+| READY through those dips                | 0.1 V max    | 4.7 mV         | ff_cold            |
+| READY rise on 200 us and 1 ms ramps     | 1.30 to 1.60 V | 1.331, 1.598 V | ff_hot, ss_cold  |
+| Test-step error, corners                | 10 % max     | -0.40 %        | ss_hot             |
+| Test-step error, 20 samples             | 10 % max     | +1.72 %        | tt sample 15       |
+| Test-step error after power-up          | 10 % max     | -0.40 %        | ss_hot             |
+| Test steps, TEST_EN high from power-up  | 10 % max     | -0.48 %        | ss_hot             |
+| Test steps on a 200 us ramp             | 10 % max     | -0.71 %        | ss_hot             |
+| Test steps through a dip to 1.0 V       | 10 % max     | +2.85 %        | tt                 |
+| Test steps with 100 pF on IREF_TEST     | 10 % max     | -0.48 %        | ss_hot             |
+| Test steps, IREF_TEST 20 us before TEST_EN | 10 % max  | -0.40 %        | ss_hot             |
+| Overload, OUT above the lower ramp      | 0 mV min     | 3.16 mV        | ff_cold            |
+| Overload recovery after 2 us            | 5 mV max     | 0.20 mV        | ff_hot             |
 | Overload, fall on a slow ramp, 1.62 and 1.98 V | 25 mV max | 0 mV     | every corner       |
 | Sequencer bench failures                | 0            | 0              | Icarus             |
 | Sequencer reset unknowns                | 0            | 0              | Icarus             |
-| Model against transistors, 10 kHz       | 5 % max      | +0.10 %        | ss_cold, model     |
+| Model against transistors, 10 kHz       | 5 % max      | +0.03 %        | ss_cold, model     |
 | Route violations of the sequencer       | 0            | 0              | OpenROAD, sky130hd |
-| Sequencer slack, slow and fast          | 0 ns min     | 0.158 ns       | fast Liberty       |
-| Compression at 3 uA, 1.62 V (stretch)   | 1 % max      | 47.0 %, unmet  | ss_cold, model     |
-| Swing at 3 uA, 1.62 V (stretch)         | 600 mV min   | 357 mV, unmet  | ss_cold, model     |
+| Sequencer slack, slow and fast          | 0 ns min     | 0.156 ns       | fast Liberty       |
+| Compression at 3 uA, 1.62 V (stretch)   | 1 % max      | 47.2 %, unmet  | ss_cold, model     |
+| Swing at 3 uA, 1.62 V (stretch)         | 600 mV min   | 355 mV, unmet  | ss_cold, model     |
 
-Supply power at tt is 19.68 uW (10.9 uA), 23 % above the 16 uW headline of the specification and within its 32 uW limit. At ff_hot the channel draws 29.79 uW (`signoff sim signoff/sustz.toml power --corner ff_hot`). The last 3.7 uW would have to come from the source of S and the current of G, which set the linear range and the bandwidth, so that step was not taken (design note power-cuts).
+Supply power at tt is 17.86 uW (9.92 uA), 12 % above the 16 uW headline of the specification and within its 32 uW limit. At ff_hot the channel draws 26.93 uW and at ss_cold 12.43 uW (`signoff sim signoff/sustz.toml power --corner ff_hot,ss_cold`). The references run at half their earlier current. The remaining 1.9 uW (1.0 uA) would have to come from the signal path, where the source of S sets the linear range and ML and MG set the gain stage's transconductance, the crossover and the noise of MG, so that step was not taken (design notes lean-references and power-cuts).
 
-`signoff run signoff/sustz_core.toml` of the same day holds the drawn core alone to zero DRC errors in Magic and KLayout, an LVS match in netgen and its transimpedance at 10 kHz (173.6 to 232.8 kOhm, extracted), and ends SIGNOFF PASS. The core measures 366.6 by 108.0 um (39,595 um2), most of it the res_high_po segments of the two bias filters. The extracted wiring capacitance of its nodes is listed below, summed over the capacitors of the extracted netlist of that run.
+`signoff run signoff/sustz_core.toml` of the same day holds the drawn core alone to zero DRC errors in Magic and KLayout, an LVS match in netgen and its transimpedance at 10 kHz (173.8 to 233.0 kOhm, extracted), and ends SIGNOFF PASS. The core measures 228.3 by 111.6 um (25,482 um2, `make layout`), with each bias filter's MIM over its own resistor segments. The extracted wiring capacitance of its nodes is listed below, summed over the capacitors of the extracted netlist of that run.
 
 | Net   | Wiring (fF) |
 |-------|------------:|
-| B     | 26.2        |
-| G     | 16.8        |
+| B     | 28.7        |
+| G     | 20.7        |
 | Y     | 49.7        |
-| OUT   | 73.8        |
+| OUT   | 63.3        |
 | IN    | 9.0         |
-| FB    | 30.0        |
-| READY | 23.5        |
+| FB    | 17.2        |
+| READY | 28.2        |
 
 ![Layout of sustz_core](doc/sustz_core_layout.png)
 
-The stated linear range is 1.2 uA at every corner, the lesser of 1 % compression (1.32 uA at ss_cold on the overload ramp) and the photocurrent at which the loop keeps 50 deg and 1 dB. The channel is usable 20 us after VDD reaches its operating level (OUT within 1 mV of dark, worst ss_cold), and 8 us after VDD returns from a dip. With TEST_EN high from power-up, VALID rises 25.8 to 35.4 us after the start of the supply ramp, once READY has risen and a full INJ_ON period has passed. IREF_TEST must only be applied with VDD up, and the injector charges its 30 pF of pad and cable while TEST_EN is high. The two stretch rows on the model are out of reach at 1.62 V, because 600 mV above the dark level lies above the supply; they stand in signoff/pending with three recorded attempts. The bias, clamp and injector are not drawn yet and are listed there too. The design review table holds each finding, its fix and the run that covers it.
+The stated linear range is 1.2 uA at every corner, the lesser of 1 % compression (1.33 uA at ss_cold on the overload ramp) and the photocurrent at which the loop keeps 50 deg and 1 dB. The channel is usable 20 us after VDD reaches its operating level on a 2 us, 200 us or 1 ms ramp (OUT within 1 mV of dark 18.8 us after a 2 us ramp at worst, ss_cold), and 15 us after VDD returns from a dip. READY is driven to VSS whenever VDD is below the trip of the core's supply detector, and it rises for good between 1.33 and 1.60 V on slow ramps. With TEST_EN high from power-up, VALID rises 18.5 to 27.5 us after the start of a 2 us supply ramp, once READY and REF_OK are high and a full INJ_ON period has passed. IREF_TEST is held at 0.53 to 0.59 V, needs 0.6 V of compliance, and the steps hold with up to 100 pF on the pin. The two stretch rows on the model are out of reach at 1.62 V, because 600 mV above the dark level lies above the supply. They stand in signoff/pending with three recorded attempts, beside the bias, clamp and injector, which are not drawn yet, and the start of the clock in the slow-ramp row. The design review table holds each finding, its fix and the run that covers it.
 
 The datasheet (doc/datasheet.rst) gives every row at minimum, typical and maximum over the five corners with the view and run of each figure, and adds the supply rejection, the noise spectrum, the linear range per supply, test-mode timing, the model's parameters and long records, and the flow's results. `make datasheet-runs`, `make tables` and `make plots` refresh its tables and plots from a signoff run.
 

@@ -25,4 +25,12 @@ Each attempt edited a copy of the extracted netlist of one run and was rerun by 
 
 The detector runs a single-device feed (0.42/4 um, about 90 nA at tt) and a reference of two 0.42/4.5 um devices over a replica of 0.42/16 and 0.42/8 um, so the replica keeps its density at twice the current. XCSD (0.2 pF) ties SD to VDD. READY is pulled down by a low-Vt 1/0.5 um device. The DEAD kick is two 0.42/16 um devices in series, which halves the VBN overshoot at power-up, and the timer is 0.38 pF. In the drawing the bias nets take the tracks next to the diffusion and the switching nets the outer ones, which cut the FAST to VBND coupling to 0.77 fF.
 
-On the extraction (`signoff sim signoff/sustz.toml startup --samples 0 -j 5`, run st_n2, five corners) startup_settle reads 7.75 to 15.54 us (worst ss_cold), startup_dip 5.60 to 19.46 us (worst ss_hot, 0.5 V), ready_dip at most 4.2 mV and ready_ramp 1.330 to 1.595 V (ss_cold, 200 us). The margins of startup_dip and ready_ramp are thin. Supply power at tt on the extraction is 17.86 uW (`signoff sim signoff/sustz.toml power --corner tt`).
+On the extraction of that revision (`signoff sim signoff/sustz.toml startup --samples 0 -j 5`, run st_n2, five corners) startup_settle read 7.75 to 15.54 us, startup_dip 5.60 to 19.46 us, ready_dip at most 4.2 mV and ready_ramp 1.330 to 1.595 V.
+
+## KPM below VSS
+
+The two-device kick left its middle node KPM floating once DEAD fell, and the fall of DEAD pushed it down through the gates. Over the last 5 us of the extracted startup runs KPM rested at -0.10 to -0.23 V (copies of the run decks with every node saved, tt, ss_cold and ff_hot). Tying the lower gate to VDD kept KPM at VSS but moved startup_dip to 21.1 us at ff_hot, 0.5 V (run st_n3). XMKQ (0.42/4 um, gate T) now returns KPM to VSS once T is up, as XMKT does for KP, and leaves the kick itself unchanged. The coupling MIM on SD was redrawn at 5 by 20 um to keep the core under 26,000 um2.
+
+## Result
+
+On the extraction of the final core (`signoff run signoff/sustz.toml`, five corners) startup_settle reads 8.14 to 18.82 us (worst ss_cold), startup_dip 5.83 to 14.72 us (worst ss_hot, 0.5 V), ready_dip at most 4.7 mV and ready_ramp 1.331 to 1.598 V (ss_cold, 200 us). The margins of startup_settle and ready_ramp are thin. Supply power at tt is 17.86 uW. Over the last 5 us of the extracted startup runs at tt, ss_cold, a 0.5 V dip at ff_hot and a 0.8 V dip at ss_hot, no core node lies below -0.1 mV. During the 2 us ramp the inner strips of the bias detector's PMOS chain, which carry no contact, swing to -2.9 V for about 0.2 us in the extracted run; that was seen and not investigated further.
