@@ -103,7 +103,7 @@ xmtd   T     DEAD  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 a
 * falling VDD, so both currents last through a fast dip until LOW has risen.
 * The ratio of the reference to the feed sets the trip, and a larger fraction
 * raises it steeply. Feed and reference are single-stack devices at about
-* 90 and 45 nA, so LOW still charges fast at a 0.5 V supply. XCSD ties SD to
+* 90 and 40 nA, so LOW still charges fast at a 0.5 V supply. XCSD ties SD to
 * VDD, so the replica follows a fast fall of VDD at once and not at the feed's
 * current into its gates and wiring.
 

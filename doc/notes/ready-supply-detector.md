@@ -31,3 +31,5 @@ The startup bench gave the figures below (`signoff sim signoff/sustz.toml startu
 | ff_hot  | 1.390                  | 1.329                | 4.2 (1.2 V)          | 6.8                   |
 
 READY stays below 0.1 mV over the flat part of every dip from 1 us after VDD reaches its level, at 0.5, 0.8, 1.0 and 1.2 V and at the five corners. The detector and the timer draw 84 nA at tt in operation (feed 46 nA, reference 26 nA, chain 12.5 nA), and the channel's power at tt rose from 19.71 to 19.84 uW (power bench, schematic).
+
+The detector was later resized for the wiring of the drawn core, with a single-device feed and reference at twice the current and SD tied to VDD (note Supply detector too slow on the extracted core).
