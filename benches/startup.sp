@@ -15,7 +15,14 @@
 
 .param tdown = {dip > 0.5 ? tramp + 40u : 1}
 .param tback = {tdown + 12u}
-.param tstop = {dip > 0.5 ? tback + 50u : tramp + 60u}
+
+* ---- Run length ----------------------------------------------------------------
+* The dark level is the mean of OUT over the last 2 us, 200 us after the ramp
+* or the return. The filters leave OUT moving by a fraction of a millivolt
+* 60 us after power-up at ss_cold, which would shift the 1 mV band.
+
+.param tsettled = 200u
+.param tstop    = {dip > 0.5 ? tback + tsettled : tramp + tsettled}
 
 * ---- Supply ramp, photodiode and load ------------------------------------------
 * tref, tdn and tbk carry the ramp end, the start of the dip and the return
@@ -58,9 +65,9 @@ meas tran final avg core from=$&average_from to=$&stop
 meas tran dark avg v(out) from=$&average_from to=$&stop
 let ibias_na = final / 1n
 
-* Settled from the last sample of OUT outside 1 mV of its dark level, counted
-* from the end of the ramp. The core's dark level follows VBN, so this is the
-* time after which the channel can be used.
+* Settled from the last sample of OUT outside 1 mV of its settled dark level,
+* counted from the end of the ramp. The core's dark level follows VBN, so this
+* is the time after which the channel can be used.
 let outside = abs(v(out) - dark) gt 1m
 let before_dip = time lt down
 let settle_us = (vecmax(time * outside * before_dip) - ramp) / 1u

@@ -42,10 +42,16 @@ xcbn   VBN   VSS             sky130_fd_pr__cap_mim_m3_1 w=43 l=43               
 * absorbs an overshoot at several times the conductance of the VBN diode. Both
 * ends sit at the same density, so the join carries almost no current when
 * FAST falls and VBND does not move.
-* A supply dip leaves DEAD low, and VBP returns with VDD about 0.25 V above its
-* level, because its junctions clamp it below VSS during the dip. The rising
-* edge of FAST therefore also pulls VBP down for about 1 us. An undershoot is
-* harmless, because the VBP diode then recovers at many times its current.
+* The replica is switched at its gates (VBPR), and its drain stays on VBNN.
+* A switch in the drain would open before XMJN at the slow corners, so the
+* replica diode would pull VBND down through XMJN, and the drain's swing to
+* VDD would couple into VBP, just as the bypass opens.
+* A supply dip or outage leaves DEAD low, and VBP returns with VDD high above
+* its level, because its junctions clamp it below VSS meanwhile. The rising
+* edge of FAST therefore also pulls VBP down, and XMKX empties T, which an
+* outage to 0 V leaves at about 0.4 V because no detector has a supply there.
+* XMKS returns KP to VSS once VBND is up, because XMKK alone lets KP creep
+* down for the whole bypass while XMKE holds VBP a millivolt low.
 * The fall of FAST pushes KP below VSS through XCKP, and the fall of DEAD pushes
 * KPM below VSS through the gates of the kick. XMKT and XMKQ return both to VSS
 * once T has risen, so neither rests on a forward-biased junction.
@@ -54,12 +60,14 @@ xmkp_1 VBP   DEAD  KPM  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 
 xmkp_2 KPM   DEAD  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmkq   KPM   T     VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ returns KPM to VSS once T is up, after the fall of DEAD pushed it below
 xckp   FAST  KP              sky130_fd_pr__cap_mim_m3_1 w=7  l=7                                            $ 98 fF, edge of FAST
-xmkk   KP    KP    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ diode, KP near 0.7 V on the edge, 0 at rest
+xmkk   KP    KP    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ diode, KP near 0.7 V on the edge
+xmks   KP    VBND  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ KP to VSS once VBND is up
 xmke   VBP   KP    VSS  VSS  sky130_fd_pr__nfet_01v8 w=1  l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ VBP kick on the edge of FAST
+xmkx   T     KP    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties T on the edge of FAST
 xmkt   KP    T     VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ returns KP to VSS once T is up, after the fall of FAST pushed it below
 
-xmpr_1 VBNP  VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2  nf=2 ad=0.58  as=1.16  pd=4.58  ps=9.16   $ replica leg, 2 units, 1 uA
-xmpr_2 VBNP  VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2  nf=2 ad=0.58  as=1.16  pd=4.58  ps=9.16
+xmpr_1 VBNN  VBPR  VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2  nf=2 ad=0.58  as=1.16  pd=4.58  ps=9.16   $ replica leg, 2 units, 1 uA
+xmpr_2 VBNN  VBPR  VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2  nf=2 ad=0.58  as=1.16  pd=4.58  ps=9.16
 xmnr_1 VBNN  VBNN  NR1  VSS  sky130_fd_pr__nfet_01v8 w=4  l=20 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ replica diode, 2 sink units
 xrr_1  NR1   VSS   VSS       sky130_fd_pr__res_high_po w=0.35 l=80                                         $ 75 kOhm, as each sink unit
 xmnr_2 VBNN  VBNN  NR2  VSS  sky130_fd_pr__nfet_01v8 w=4  l=20 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
@@ -77,8 +85,9 @@ xmtip  FAST  T     VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0
 xmtin  FAST  T     VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter
 xmby   VBND  FAST  VBN  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ RBN bypass, 1 fF of gate
 xmbp   IBIAS FAST  VBP  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ RBP bypass, 1 fF of gate on 3.72 pF
-xmjp   VBNP  FAST  VBNN VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feeds the replica leg
 xmjn   VBNN  FAST  VBND VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ joins the replica to VBND
+xmjg   VBP   FAST  VBPR VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ replica gates on VBP
+xmju   VBPR  FAST  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ replica gates to VDD, slowly, so their edge stays off VBP
 
 * ---- Bias detector -------------------------------------------------------------
 * DEAD stays high until the VBN diode carries a good part of its current, so T

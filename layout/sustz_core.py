@@ -28,7 +28,7 @@ MOS = {
     "xms":    (60,   0.2,  1,     6,      "VSS",   "B",     "OUT"),
     "xm4":    (4,    2,    8,     2,      "Y",     "VBP",   "VDD"),
     "xmss":   (4,    2,    6,     2,      "OUT",   "VBP",   "VDD"),
-    "xmpr":   (4,    2,    2,     2,      "VBNP",  "VBP",   "VDD"),
+    "xmpr":   (4,    2,    2,     2,      "VBNN",  "VBPR",  "VDD"),
     "xmpb":   (2,    2,    1,     2,      "IBIAS", "IBIAS", "VDD"),
     "xmpn":   (2,    2,    1,     2,      "VBND",  "VBP",   "VDD"),
     "xmk1":   (4,    20,   1,     4,      "G",     "VBN",   "KS1"),
@@ -42,6 +42,8 @@ MOS = {
     "xmkp2":  (0.42, 16,   1,     0.42,   "KPM",   "DEAD",  "VSS"),
     "xmkq":   (0.42, 4,    1,     0.42,   "KPM",   "T",     "VSS"),
     "xmkk":   (0.42, 8,    1,     0.42,   "KP",    "KP",    "VSS"),
+    "xmks":   (0.42, 8,    1,     0.42,   "KP",    "VBND",  "VSS"),
+    "xmkx":   (0.42, 0.5,  1,     0.42,   "T",     "KP",    "VSS"),
     "xmke":   (1,    0.5,  1,     1,      "VBP",   "KP",    "VSS"),
     "xmkt":   (0.42, 4,    1,     0.42,   "KP",    "T",     "VSS"),
     "xmtd":   (0.42, 4,    1,     0.42,   "T",     "DEAD",  "VSS"),
@@ -52,8 +54,9 @@ MOS = {
     "xmrn":   (0.42, 1,    1,     0.42,   "READY", "FAST",  "VSS"),
     "xmby":   (0.42, 0.5,  1,     0.42,   "VBND",  "FAST",  "VBN"),
     "xmbp":   (0.42, 0.5,  1,     0.42,   "IBIAS", "FAST",  "VBP"),
-    "xmjp":   (0.42, 0.5,  1,     0.42,   "VBNP",  "FAST",  "VBNN"),
     "xmjn":   (0.42, 0.5,  1,     0.42,   "VBNN",  "FAST",  "VBND"),
+    "xmjg":   (0.42, 0.5,  1,     0.42,   "VBP",   "FAST",  "VBPR"),
+    "xmju":   (0.42, 4,    1,     0.42,   "VBPR",  "FAST",  "VDD"),
     "xmtl":   (0.42, 0.5,  1,     0.42,   "T",     "LOW",   "VSS"),
     "xmrl":   (1,    0.5,  1,     1,      "READY", "LOW",   "VSS"),
     "xmdp1":  (0.42, 10,   1,     0.42,   "DEAD",  "VBND",  "DP1"),
@@ -114,6 +117,7 @@ CAP = {
 # of the column, where no row above the passives needs the channel. The mirror
 # units of VBP lie in one common-centroid island, with the one-finger VBP diode
 # and VBN leg beside it, because a single finger cannot pair around a strip.
+# The replica leg has an island of its own, because its gates switch.
 
 ROWS = [
     ("chain",  "column", "p", "VDD", [("DEAD", "xmdp1", "DP1", "xmdp2", "DP2", "xmdp3", "DP3", "xmdp4", "VDD")]),
@@ -125,15 +129,17 @@ ROWS = [
     ("sink",   "column", "n", "VSS", [("VBND", "xmnb1", "VBNM"), ("KS1", "xmk1", "G")]),
     ("sink2",  "column", "n", "VSS", [("G", "xmk2", "KS2"), ("VBNM", "xmnb2", "NS1")]),
     ("replica", "column", "n", "VSS", [("NR1", "xmnr1", "VBNN", "xmnr2", "NR2")]),
-    ("timer",  "above",  "n", "VSS", [("VBP", "xmkp1", "KPM", "xmkp2", "VSS", "xmkk", "KP", "xmkt", "VSS", "xmtd", "T"),
-                                      ("VBP", "xmke", "VSS"), ("IBIAS", "xmbp", "VBP"),
-                                      ("VBN", "xmby", "VBND", "xmjn", "VBNN", "xmjp", "VBNP"),
+    ("timer",  "above",  "n", "VSS", [("VBP", "xmkp1", "KPM", "xmkp2", "VSS", "xmkk", "KP", "xmkt", "VSS", "xmtd", "T",
+                                       "xmkx", "VSS", "xmks", "KP"),
+                                      ("VBP", "xmke", "VSS"), ("IBIAS", "xmbp", "VBP", "xmjg", "VBPR"),
+                                      ("VBN", "xmby", "VBND", "xmjn", "VBNN"),
                                       ("DS", "xmdn", "DEAD"), ("FAST", "xmtin", "VSS", "xmrn", "READY"),
                                       ("SD", "xmsr1", "SM", "xmsr1b", "SE"),
                                       ("SE", "xmsr2", "VSS", "xmsm", "LOW"), ("T", "xmtl", "VSS", "xmkq", "KPM"),
                                       ("VSS", "xmrl", "READY")]),
-    ("source", "above",  "p", "VDD", [["xm4", "xmss", "xmpr"], ("IBIAS", "xmpb", "VDD", "xmpn", "VBND"),
+    ("source", "above",  "p", "VDD", [["xm4", "xmss"], ["xmpr"], ("IBIAS", "xmpb", "VDD", "xmpn", "VBND"),
                                       ("FAST", "xmtip", "VDD"), ("VDD", "xmrp", "READY"), ("T", "xmtc", "VDD"),
+                                      ("VBPR", "xmju", "VDD"),
                                       ("SD", "xmsf", "VDD"), ("LOW", "xmsq1", "SQ1", "xmsq2", "VDD")]),
 ]
 GUARDED = {"input"}
@@ -152,8 +158,8 @@ LOW_VT = {"xmrl"}
 # Their tracks then never run past each other, and only the tracks of the
 # nets that both use need the lift of the floor plan.
 
-SPINES = ["FAST", "KP", "READY", "T", "LOW", "VBNP", "DS", "IBIAS", "VBP",
-          "DEAD", "SD", "SE", "VSS", "VBNN", "VBND", "VBN", "VDD", "Y",
+SPINES = ["VBPR", "FAST", "KP", "READY", "T", "LOW", "DS", "IBIAS", "VBP",
+          "DEAD", "SD", "SE", "VSS", "VBND", "VBNN", "VBN", "VDD", "Y",
           "NR1", "NR2", "VBNM", "NS1", "KS1", "KS2", "A", "G", "", "B", "", "OUT"]
 BAND = ["FB", "VSS", "FAST", "KP", "T", "NR1", "NR2", "DS", "NS1", "KS1", "KS2", "A", "IBIAS", "VBP", "VBND",
         "VBN", "VDD", "C", "B", "OUT"]
@@ -164,7 +170,12 @@ NEAR = ["B"]
 # Bias nets take the tracks next to NEAR, so the switching nets of the timer
 # lie outermost. A FAST track beside VBND coupled its falling edge into CBN
 # while the bypass switch was still closing, and OUT stepped by 2 to 3 mV.
-QUIET = ["VBND", "VBN", "VBNN", "VBNP", "VBP", "IBIAS"]
+QUIET = ["VBND", "VBN", "VBNN", "VBP", "IBIAS"]
+
+# The replica's gate line swings by a volt when the bypass ends, so its tracks
+# lie outermost, away from IBIAS, whose small node carries the step into the
+# bias.
+OUTER = ["VBPR"]
 
 PORTS = ["VDD", "VSS", "IN", "FB", "OUT", "IBIAS", "READY"]
 
@@ -406,9 +417,9 @@ def mos_row(name, kind, body, islands, x0, y_base):
         below += [net for net in strips if net not in INNER]
         above += [g for g in gates if g]
     below = list(dict.fromkeys(below + [body]))
-    below.sort(key=lambda net: (net not in NEAR, net not in QUIET))
+    below.sort(key=lambda net: (net not in NEAR, net not in QUIET, net in OUTER))
     above = list(dict.fromkeys(above))
-    above.sort(key=lambda net: (net not in NEAR, net not in QUIET))
+    above.sort(key=lambda net: (net not in NEAR, net not in QUIET, net in OUTER))
 
     y0 = y_base + (len(below) - 1) * PITCH + 1.08
     y_top = y0 + max(plan[0] for plan in plans)
