@@ -9,29 +9,34 @@
 .param dip_level = 0.5
 
 * ---- Supply dip ----------------------------------------------------------------
-* With dip = 1, VDD falls to dip_level in 1 us once the channel has settled,
-* stays there 10 us and returns in 1 us. Otherwise the dip lies past the end
-* of the run.
+* With dip = 1, VDD falls to dip_level over tfall once the channel has settled,
+* stays there for thold and returns over tup. Otherwise the dip lies past the
+* end of the run.
 
+.param tfall = 1u
+.param thold = 10u
+.param tup   = 1u
 .param tdown = {dip > 0.5 ? tramp + 40u : 1}
-.param tback = {tdown + 12u}
+.param tback = {tdown + tfall + thold + tup}
 
 * ---- Run length ----------------------------------------------------------------
 * The dark level is the mean of OUT over the last 2 us, 200 us after the ramp
-* or the return. The filters leave OUT moving by a fraction of a millivolt
-* 60 us after power-up at ss_cold, which would shift the 1 mV band.
+* or the return. The filters settle over tens of microseconds, and a dark
+* level taken earlier would shift the 1 mV band.
 
 .param tsettled = 200u
 .param tstop    = {dip > 0.5 ? tback + tsettled : tramp + tsettled}
 
 * ---- Supply ramp, photodiode and load ------------------------------------------
-* tref, tdn and tbk carry the ramp end, the start of the dip and the return
-* from it into the measures.
+* tref, tdn, tbk, tfl and tup carry the ramp end, the start of the dip, the
+* return from it and its two edges into the measures.
 
-vdd    vdd    0      pwl(0 0 {tramp} {vdd} {tdown} {vdd} {tdown + 1u} {dip_level} {tback - 1u} {dip_level} {tback} {vdd})
+vdd    vdd    0      pwl(0 0 {tramp} {vdd} {tdown} {vdd} {tdown + tfall} {dip_level} {tdown + tfall + thold} {dip_level} {tback} {vdd})
 vtref  tref   0      {tramp}
 vtdown tdn    0      {tdown}
 vtback tbk    0      {tback}
+vtfall tfl    0      {tfall}
+vtup   tup    0      {tup}
 cpd    in     0      1p
 cload  out    0      200f
 iph    in     0      0
@@ -52,7 +57,7 @@ xdut   vdd 0 in out iref ten clk rst_n valid sustz_channel
 .tran 200n {tstop}
 
 .control
-save v(vdd) v(tref) v(tdn) v(tbk) v(out) v(xdut.xcore.t) v(xdut.ready) @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+save v(vdd) v(tref) v(tdn) v(tbk) v(tfl) v(tup) v(out) v(xdut.xcore.t) v(xdut.ready) @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 run
 
 let core = @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
@@ -95,8 +100,8 @@ if back lt stop
   if dip_settle_us lt 0
     let dip_settle_us = 0
   end
-  let flat_from = down + 2u
-  let flat_to = back - 1u
+  let flat_from = down + v(tfl)[0] + 1u
+  let flat_to = back - v(tup)[0]
   meas tran ready_dip_v max v(xdut.ready) from=$&flat_from to=$&flat_to
   print dip_settle_us ready_dip_v
 end

@@ -93,6 +93,9 @@ xmju   VBPR  FAST  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 a
 * DEAD stays high until the VBN diode carries a good part of its current, so T
 * does not start before CBN has charged, and the second VBN leg runs only
 * then. The chain's gates sit on VBND, so it weakens once the bias runs.
+* After an outage CBN still holds VBND near the chain's threshold, and the
+* chain would raise DEAD only over 15 us or so. XCDD lifts DEAD on the return
+* of VDD instead, and XMDN pulls it back down where the bias still runs.
 
 xmdp_1 DEAD  VBND  DP1  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak chain, L 10 for a bin that passes at ss
 xmdp_2 DP1   VBND  DP2  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -101,6 +104,7 @@ xmdp_4 DP3   VBND  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 
 xmdn   DEAD  VBND  DS   VSS  sky130_fd_pr__nfet_01v8 w=4  l=20 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ sink unit with its resistor, outruns the chain once VBND is up
 xrd    DS    VSS   VSS       sky130_fd_pr__res_high_po w=0.35 l=80
 xmtd   T     DEAD  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds T while DEAD is high
+xcdd   DEAD  VDD             sky130_fd_pr__cap_mim_m3_1 w=7  l=7                                            $ 98 fF, lifts DEAD when VDD returns
 
 * ---- Supply detector -----------------------------------------------------------
 * A replica of the MF and MG stack sits under a PMOS feed on VBP. Its top
