@@ -229,7 +229,7 @@ OUT. Its dark level is the operating point of the same run.
 
 .. include:: supply.rst
 
-The untrimmed output offset over mismatch is 4.7 mV (sigma) at tt, from the
+The untrimmed output offset over mismatch is 4.9 mV (sigma) at tt, from the
 dark OUT level of the 20 samples of channel_typical in the signoff run.
 
 6 Linear range and overload
@@ -243,7 +243,7 @@ photocurrent, so the OUT pole falls into the loop's crossover before the
 transfer bends. The stated linear range is therefore 1.2 uA at every corner,
 the lesser of 1 % compression and the photocurrent at which the loop keeps
 50 deg of phase margin and 1 dB of peaking. At 1.2 uA of DC photocurrent the
-loop keeps 63.5 deg and 0.58 dB at worst (rows phase_margin_linear_top and
+loop keeps 63.3 deg and 0.58 dB at worst (rows phase_margin_linear_top and
 peaking_linear_top in section 4). At ss_cold the loop gain falls steeply above
 1.2 uA, so the stated range lies below the compression point of that corner
 (design note linear-top-loop-margins).
@@ -291,7 +291,7 @@ at 1.62 and 1.98 V.
      - 1.578
      - 365
      - 1.612
-     - -56.1
+     - -55.9
      - 0
    * - ss_hot
      - 1.62
@@ -311,7 +311,7 @@ at 1.62 and 1.98 V.
      - 1.866
      - 701
      - 1.961
-     - -14.9
+     - -14.8
      - 0
    * - ff_hot
      - 1.98
@@ -321,7 +321,7 @@ at 1.62 and 1.98 V.
      - 1.885
      - 850
      - 1.965
-     - -13.1
+     - -13.3
      - 0
 
 During each pulse OUT stays at or above the highest OUT that the ramp reached
@@ -360,7 +360,7 @@ datasheet-runs`` of 2026-12-23.
 The noise post script of the signoff run groups the shares of the output
 noise power at 100 kHz by device, with fingers and segments of one device
 counted together. The shares at ff_hot and 70 C, where the output noise is
-87.2 nV/rtHz, are listed below.
+87.3 nV/rtHz, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -377,7 +377,7 @@ counted together. The shares at ff_hot and 70 C, where the output noise is
    * - Load: ML, MD, the sink and its resistors
      - 14.5
    * - VBP line: bias core, VBP diode, filter
-     - 2.3
+     - 2.4
    * - VBN line: leg, diode, filter
      - 1.6
    * - R1
@@ -456,10 +456,10 @@ corners of the signoff run.
      - 8.25
      - us
    * - VALID after the start of a 2 us supply ramp, TEST_EN high throughout
-     - 18.5 to 27.5
+     - 18.6 to 27.4
      - us
    * - Error of every step after VALID in that case
-     - -0.48 to -0.32
+     - -0.53 to -0.33
      - %
 
 With test mode off the mirror diode stays closed on the pin, so a tester
@@ -484,19 +484,23 @@ by 500 nA first, then TEST_EN rises at 4 us and falls at 25 us.
 
 The bias starts from a 0 V supply ramp of 2 us and of 1 ms at every corner
 (row startup in section 4). The dark level of OUT follows VBN and VBP behind
-their filters, so switches across both filter resistors are held closed by a
-timer until the bias has settled, and READY rises when the timer ends. The
-timer is held empty while a bias detector on VBND sees the bias dead and while
-a supply detector sees VDD too low for the channel. The supply detector
-compares a replica of the MF and MG stack with a reference current. Below its
-trip it empties the timer, which re-arms the bypass, and drives READY to VSS.
-The supply at which READY rises for good on a slow ramp with CLK low is
-1.33 to 1.60 V over the five corners, so READY is high over the whole supply
-range.
+their filters, so switches across both filter resistors are held closed while
+a timer runs, and READY rises when the timer ends. The timer is held empty
+while a bias detector on VBND sees the bias dead and while a supply detector
+sees VDD too low for the channel. It then charges from VBP, and the bypass
+ends 7.9 to 19.7 us after the end of a 2 us ramp (the timer node through
+0.9 V). While the switches are closed a replica leg charges CBN. VBN and VBP
+are within a few millivolts of their levels when the timer ends, and reach
+them through the filters after READY has risen. The supply detector compares a replica of the
+MF and MG stack with a reference current. Below its trip it empties the
+timer, which re-arms the bypass, and drives READY to VSS. The supply at which
+READY rises for good on a slow ramp with CLK low is 1.33 to 1.58 V over the
+five corners, so READY is high over the whole supply range.
 
-The settling of OUT after power-up, taken from the startup bench of the
-signoff run as the time after the end of the ramp at which OUT stays within
-1 mV of its dark level, is listed below.
+The settling of OUT after power-up is listed below. It is taken from the
+startup bench of the signoff run as the time after the end of the ramp from
+which OUT stays within 1 mV of its dark level, and the dark level is that of
+the same run 200 us after the ramp, where OUT no longer moves.
 
 .. list-table::
    :header-rows: 1
@@ -509,17 +513,17 @@ signoff run as the time after the end of the ramp at which OUT stays within
      - ff_cold
      - ff_hot
    * - 2 us (us)
-     - 10.3
-     - 18.8
-     - 16.3
-     - 8.3
-     - 8.1
+     - 10.7
+     - 13.6
+     - 14.9
+     - 8.6
+     - 6.6
    * - 200 us (us)
-     - 0
-     - 11.0
-     - 18.0
-     - 7.4
-     - 8.2
+     - 12.8
+     - 11.5
+     - 17.0
+     - 9.2
+     - 10.0
    * - 1 ms (us)
      - 0
      - 0
@@ -528,33 +532,72 @@ signoff run as the time after the end of the ramp at which OUT stays within
      - 0
    * - READY rise, 200 us ramp (V)
      - 1.519
-     - 1.598
-     - 1.511
-     - 1.453
-     - 1.408
+     - 1.578
+     - 1.510
+     - 1.456
+     - 1.407
    * - READY rise, 1 ms ramp (V)
      - 1.433
      - 1.522
      - 1.414
-     - 1.431
+     - 1.432
      - 1.331
 
-On a 200 us ramp READY rises near the top of the ramp at the slow corners,
-and OUT settles up to 18.0 us after the ramp ends. The channel can therefore
-be used 20 us after VDD reaches its operating level on any of these ramps.
+OUT settles up to 17.0 us after the end of a 200 us ramp. The channel can
+therefore be used 20 us after VDD reaches its operating level on any of these
+ramps.
 
-A dip of VDD below the trip, of any depth, drives READY to VSS and re-arms the
-bypass. For 10 us dips to 0.5, 0.8, 1.0 and 1.2 V with 1 us edges, OUT is
-within 1 mV of its dark level 5.8 to 14.7 us after VDD returns (own row
-startup_dip, 20 us max, worst ss_hot at 0.5 V), and READY stays below 5 mV
-from 1 us after VDD reaches the dip level (own row ready_dip). The sequencer
-clears its count while READY is low, so VALID falls with it.
+A dip of VDD below the trip drives READY to VSS and re-arms the bypass. For
+10 us dips to 0.5, 0.8, 1.0 and 1.2 V with 1 us edges, OUT is within 1 mV of
+its dark level 2.3 to 10.7 us after VDD returns (own row startup_dip, 20 us
+max, worst ss_cold at 1.2 V), and READY stays below 19 mV from 1 us after VDD
+reaches the dip level (own row ready_dip). The sequencer clears its count
+while READY is low, so VALID falls with it.
+
+With VDD at 0 V neither detector has a supply, and the timer keeps about
+0.4 V. On the return the rising edge of the timer's output empties the timer
+and pulls VBP down, and 98 fF from VDD raises the bias detector, so the bypass
+runs in full. The settling after outages to 0 V, timed from the return of VDD,
+is listed below (own stretch rows).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Outage
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 10 us at 0 V, 1 us edges (us)
+     - 9.3
+     - 17.6
+     - 18.0
+     - 6.3
+     - 5.7
+   * - 50 us fall, 50 us at 0 V, 2 us return (us)
+     - 10.0
+     - 15.9
+     - 13.6
+     - 10.2
+     - 6.5
+   * - 1 us fall, 1 ms at 0 V, 2 us return (us)
+     - 9.0
+     - 21.0
+     - 15.0
+     - 9.2
+     - 6.4
+
+After 1 ms at 0 V the channel misses the 20 us of the stretch row at ss_cold,
+because the bias core's VN stays about 1 mV high for 10 us after the return
+(section 13).
 
 10 Layout
 =========
 
 sustz_core is drawn by the gdstk script layout/sustz_core.py and measures
-228.3 by 111.6 um (25,482 um2, ``make layout``). Each bias filter resistor is
+237.4 by 114.0 um (27,065 um2, ``make layout``). Each bias filter resistor is
 50 segments of 43 um under its own 43 by 43 um MIM, and the MOS rows lie above
 the resistor bank. ``signoff run signoff/sustz_core.toml`` of 2026-12-23 holds
 it to zero DRC errors in Magic and KLayout, an LVS match in netgen, and a
@@ -575,7 +618,9 @@ find them by name. Every resistor is a group of equal straight res_high_po
 segments with a dummy at each end, and Rf is ten segments of 42.5 um. The
 MIM capacitors are placed on met3 and met4 over the bank. In each row the bias
 nets take the tracks next to the diffusion and the timer's switching nets the
-outer ones. READY's pull-down is the one low-Vt device, under its own lvtn.
+outer ones, and the replica's gate line VBPR, which swings by a volt when
+the bypass ends, lies outermost, away from IBIAS. READY's pull-down is the
+one low-Vt device, under its own lvtn.
 The schematic carries every device with the fingers of this drawing.
 
 The extracted wiring capacitance of the nodes that the loop feels most is
@@ -589,19 +634,19 @@ run.
    * - Net
      - Wiring (fF)
    * - B
-     - 28.7
+     - 29.6
    * - G
      - 20.7
    * - Y
-     - 49.7
+     - 51.3
    * - OUT
-     - 63.3
+     - 65.8
    * - IN
      - 9.0
    * - FB
-     - 17.2
+     - 17.9
    * - READY
-     - 28.2
+     - 30.4
 
 The layout is shown below, drawn by layout/png.py from the GDS that
 ``make layout`` writes.
@@ -641,12 +686,12 @@ the signoff run.
 On 2 uA of ambient current at ss_cold and ss_hot the pulse top lies beyond the
 linear range, so the step collapses. The output offset is the spread of the
 dark OUT level over 20 fixed-seed mismatch samples of the block decks at tt,
-5.14 mV (sigma), which agrees with the channel_typical samples of the same run.
+4.85 mV (sigma), which agrees with the channel_typical samples of the same run.
 
 The model holds within the following limits, which are compared with the
 transistors in the design note model-settling:
 
-- The step settles to 1 % in 351 ns at tt and 387 ns at ss_hot on the model.
+- The step settles to 1 % in 347 ns at tt and 384 ns at ss_hot on the model.
   On the earlier core the model settled 30 to 35 % sooner than the channel
   bench, because the pole at G and the OUT pole are not carried; that
   comparison was not repeated on this core.
@@ -710,8 +755,17 @@ stretch-output-source and stretch-input-offset). On the transistors the 1 %
 compression point at 1.62 V is 1.58 uA at ss_cold and 2.08 uA at ss_hot
 (iphsweep on the schematic).
 
+The own stretch row startup_recycle (VDD at 0 V for 1 ms, 2 us return) reads
+21.0 us at ss_cold against 20 us and is not met. The bias core's VN sits about
+1 mV above its level from 3 to 12 us after the return, so the bias current is
+2 % high and VBN is still 2.6 mV high when the bypass ends. Three attempts on
+the core's capacitor from VDD to DEAD and on its timer are recorded in the
+design note startup-settle-outage. Without that capacitor the case read
+19.3 us but the slow outage read 23.2 us, and a longer timer moved READY
+enough to fail test_step_dip. The case stands in the open items.
+
 The bias, clamp and injector are not drawn yet, so the channel simulates them
-as schematics. They stand in the open items with the two stretch rows.
+as schematics. They stand in the open items with the stretch rows.
 
 The row test_step_ramp_en runs CLK from 5 us into the 200 us supply ramp, at a
 supply of 40 to 45 mV, not from its very start. With the clock from 0 the
