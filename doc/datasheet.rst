@@ -49,9 +49,10 @@ above B by a PMOS follower, so the load sees a fixed Vsd set by the stage's own
 output. An input clamp (sustz_clamp) supplies photocurrent above the linear
 range from VDD and holds OUT at its top, so a bright source never reads as
 dark. The bias lines VBP and VBN are RC filtered below 20 kHz. A timer in the
-core shorts both filter resistors at power-up and again after every supply
-dip below the trip of its supply detector, and gives READY to the sequencer
-once it ends. The test sequencer is
+core shorts both filter resistors at power-up, again after a supply dip below
+the trip of its supply detector (10 us dips to 0.5 to 1.2 V were run) and
+after an outage of VDD to 0 V, and gives READY to the sequencer once it ends.
+A dip that stays above the trip is not caught (section 13). The test sequencer is
 SystemVerilog, co-simulated in ngspice through d_cosim on Icarus.
 
 The blocks of the channel are listed below.
@@ -547,11 +548,11 @@ OUT settles up to 17.0 us after the end of a 200 us ramp. The channel can
 therefore be used 20 us after VDD reaches its operating level on any of these
 ramps.
 
-A dip of VDD below the trip drives READY to VSS and re-arms the bypass. For
-10 us dips to 0.5, 0.8, 1.0 and 1.2 V with 1 us edges, OUT is within 1 mV of
-its dark level 2.3 to 10.7 us after VDD returns (own row startup_dip, 20 us
-max, worst ss_cold at 1.2 V), and READY stays below 19 mV from 1 us after VDD
-reaches the dip level (own row ready_dip). The sequencer clears its count
+A dip of VDD below the trip drives READY to VSS and re-arms the bypass, as
+was run for 10 us dips to 0.5, 0.8, 1.0 and 1.2 V with 1 us edges. OUT is
+then within 1 mV of its dark level 2.3 to 10.7 us after VDD returns (own row
+startup_dip, 20 us max, worst ss_cold at 1.2 V), and READY stays below 19 mV
+from 1 us after VDD reaches the dip level (own row ready_dip). The sequencer clears its count
 while READY is low, so VALID falls with it.
 
 With VDD at 0 V neither detector has a supply, and the timer keeps about
@@ -766,6 +767,12 @@ enough to fail test_step_dip. The case stands in the open items.
 
 The bias, clamp and injector are not drawn yet, so the channel simulates them
 as schematics. They stand in the open items with the stretch rows.
+
+A dip of VDD that stays above the supply detector's trip neither pulls READY
+low for long nor empties the timer, so the bypass is not re-armed, and the
+bias lines leave OUT off its dark level after VDD returns while READY is
+high. No detector compares the bias with its own level
+at a good supply, and this stands in the open items (bias_level_detect).
 
 The row test_step_ramp_en runs CLK from 5 us into the 200 us supply ramp, at a
 supply of 40 to 45 mV, not from its very start. With the clock from 0 the

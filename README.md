@@ -19,7 +19,7 @@ IREF_TEST, TEST_EN                  [BIAS] beta multiplier + start-up -> IBIAS
 CLK, RST_N, TEST_EN -> [SEQ] -> INJ_EN, INJ_ON, VALID
 ```
 
-The gain stage G has a self-bootstrapped PMOS load: a follower holds the load's source one Vsg above B, so the load mirrors a diode at a fixed Vsd. The load mirror runs at N = 2.5, and its sink is long and degenerated, so the gain stage draws 2.5 uA through MG with 1 uA in the diode. An input clamp (sustz_clamp) supplies photocurrent above the linear range from VDD and holds OUT at its top, so a bright source never reads as dark. The bias lines VBP and VBN are RC filtered below 20 kHz, and a timer in the core shorts both filter resistors at power-up and again after every supply dip. A supply detector (a replica of the input stack against a reference current) and a bias detector hold the timer empty and READY at VSS while VDD is too low for the channel or the bias is dead, so READY and the bypass follow the supply whatever the depth of a dip or the speed of a ramp. At VDD of 0 V neither detector has a supply, so on the return the rising edge of the timer's output empties the timer and a capacitor from VDD raises the bias detector. The tester reference enters a regulated input that holds IREF_TEST at one voltage, and the injector reports a tester current as REF_OK. The sequencer waits for READY and REF_OK before it counts towards VALID. Each block is one subcircuit under circuits/. The sequencer is SystemVerilog (rtl/), co-simulated in ngspice through d_cosim on Icarus.
+The gain stage G has a self-bootstrapped PMOS load: a follower holds the load's source one Vsg above B, so the load mirrors a diode at a fixed Vsd. The load mirror runs at N = 2.5, and its sink is long and degenerated, so the gain stage draws 2.5 uA through MG with 1 uA in the diode. An input clamp (sustz_clamp) supplies photocurrent above the linear range from VDD and holds OUT at its top, so a bright source never reads as dark. The bias lines VBP and VBN are RC filtered below 20 kHz, and a timer in the core shorts both filter resistors at power-up and again after a supply dip below the trip of its supply detector. A supply detector (a replica of the input stack against a reference current) and a bias detector hold the timer empty and READY at VSS while VDD is too low for the channel or the bias is dead, so READY and the bypass follow 10 us dips to 0.5 to 1.2 V and supply ramps of 2 us to 1 ms, the cases that were run. At VDD of 0 V neither detector has a supply, so on the return the rising edge of the timer's output empties the timer and a capacitor from VDD raises the bias detector. A dip that stays above the trip is not caught, and READY stays high while OUT recovers (signoff/pending, bias_level_detect). The tester reference enters a regulated input that holds IREF_TEST at one voltage, and the injector reports a tester current as REF_OK. The sequencer waits for READY and REF_OK before it counts towards VALID. Each block is one subcircuit under circuits/. The sequencer is SystemVerilog (rtl/), co-simulated in ngspice through d_cosim on Icarus.
 
 The amplifier core (sustz_core: the three stages, Rf, Cf, Rc, Cc, the bias branches, the start-up timer and its detectors) is drawn by the gdstk script layout/sustz_core.py, which writes build/gds/sustz_core.gds. Every schematic device of the core carries the fingers of its drawing. The bias, clamp, injector and sequencer stay schematics. The Python model (sustz/model.py) takes its parameters from block decks at each corner and carries the transimpedance, noise, offset, large-signal limits and long pulse-train records. The sequencer goes through the stock OpenROAD flow on sky130hd by flow/run.sh.
 
@@ -83,7 +83,7 @@ Supply power at tt is 17.86 uW (9.92 uA), 12 % above the 16 uW headline of the s
 
 ![Layout of sustz_core](doc/sustz_core_layout.png)
 
-The stated linear range is 1.2 uA at every corner, the lesser of 1 % compression (1.33 uA at ss_cold on the overload ramp) and the photocurrent at which the loop keeps 50 deg and 1 dB. The channel is usable 20 us after VDD reaches its operating level on a 2 us, 200 us or 1 ms ramp (OUT within 1 mV of its settled dark level 14.9 us after a 2 us ramp at worst, ss_hot), and 11 us after VDD returns from a dip to 0.5 to 1.2 V. After 10 us at 0 V it settles within 18.0 us of the return, and after 1 ms at 0 V within 21.0 us, which misses the stretch row at ss_cold. READY is driven to VSS whenever VDD is below the trip of the core's supply detector, and it rises for good between 1.33 and 1.58 V on slow ramps. With TEST_EN high from power-up, VALID rises 18.6 to 27.4 us after the start of a 2 us supply ramp, once READY and REF_OK are high and a full INJ_ON period has passed. IREF_TEST is held at 0.53 to 0.59 V, needs 0.6 V of compliance, and the steps hold with up to 100 pF on the pin. The two stretch rows on the model are out of reach at 1.62 V, because 600 mV above the dark level lies above the supply. They stand in signoff/pending with three recorded attempts, beside the power cycle with 1 ms at 0 V, the bias, clamp and injector, which are not drawn yet, and the start of the clock in the slow-ramp row. The design review table holds each finding, its fix and the run that covers it.
+The stated linear range is 1.2 uA at every corner, the lesser of 1 % compression (1.33 uA at ss_cold on the overload ramp) and the photocurrent at which the loop keeps 50 deg and 1 dB. The channel is usable 20 us after VDD reaches its operating level on a 2 us, 200 us or 1 ms ramp (OUT within 1 mV of its settled dark level 14.9 us after a 2 us ramp at worst, ss_hot), and 11 us after VDD returns from a 10 us dip to 0.5 to 1.2 V, below the trip. After 10 us at 0 V it settles within 18.0 us of the return, and after 1 ms at 0 V within 21.0 us, which misses the stretch row at ss_cold. READY is driven to VSS whenever VDD is below the trip of the core's supply detector, and it rises for good between 1.33 and 1.58 V on slow ramps. With TEST_EN high from power-up, VALID rises 18.6 to 27.4 us after the start of a 2 us supply ramp, once READY and REF_OK are high and a full INJ_ON period has passed. IREF_TEST is held at 0.53 to 0.59 V, needs 0.6 V of compliance, and the steps hold with up to 100 pF on the pin. The two stretch rows on the model are out of reach at 1.62 V, because 600 mV above the dark level lies above the supply. They stand in signoff/pending with three recorded attempts, beside the power cycle with 1 ms at 0 V, the bias, clamp and injector, which are not drawn yet, the start of the clock in the slow-ramp row and the missing detector of a partial bias shift. The design review table holds each finding, its fix and the run that covers it.
 
 The datasheet (doc/datasheet.rst) gives every row at minimum, typical and maximum over the five corners with the view and run of each figure, and adds the supply rejection, the noise spectrum, the linear range per supply, test-mode timing, the model's parameters and long records, and the flow's results. `make datasheet-runs`, `make tables` and `make plots` refresh its tables and plots from a signoff run.
 
